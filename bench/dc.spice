@@ -1,0 +1,101 @@
+* whole modulator, DC input, weighted bitstream mean
+.param range=0
+.param level=0.37
+.param fullscale={5u*(1+9*range)}
+.param ramp=4u
+.param overload=0
+.param hold={1n+overload*20u}
+.param release=6u
+.param first={6.25u+overload*20u}
+.param period=500n
+.param start_current={level*fullscale+overload*(2-level)*fullscale}
+
+* SUPPLIES, RAMPED WITH RSTN LOW
+vdda vdda_pin 0 pwl(0 0 {ramp} {vdd})
+vddameas vdda_pin vdda 0
+vddd vddd 0 pwl(0 0 {ramp} {vddd})
+
+* CONTROL PINS
+vrstn rstn_src 0 pwl(0 0 {release} 0 {release+2n} {vdd})
+rrstn rstn_src rstn 50
+vrange range_src 0 pwl(0 0 {ramp} {range*vdd})
+rrange range_src range 50
+vclk clk_src 0 pulse(0 {vdd} {first-4*period} 2n 2n {period/2-2n} {period})
+rclk clk_src clk 50
+vvcm vcm_src 0 pwl(0 0 {ramp} 1.30)
+rvcm vcm_src vcm 100
+
+* NORTON SOURCES, RAMPED WITH VDDA
+isig 0 iin_src pwl(0 0 {ramp} {start_current} {ramp+hold} {start_current} {ramp+hold+100n} {level*fullscale})
+rsig iin_src 0 100meg
+csig iin_src 0 1p
+vinmeas iin_src iin 0
+iref iref_src 0 pwl(0 0 {ramp} 5u)
+rref iref_src 0 100meg
+cref iref_src 0 1p
+vrefmeas iref iref_src 0
+
+* RUN SETTINGS FOR THE MEASUREMENT
+vrangeflag range_flag 0 {range}
+vvdddflag vddd_flag 0 {vddd}
+vfirstflag first_flag 0 {first}
+
+* DEVICE UNDER TEST
+.include spice/mirror_array.spice
+.include spice/integrator1.spice
+.include spice/integrator2.spice
+.include spice/urbsigma.spice
+xdut vdda vddd 0 iin iref vcm clk rstn range bs urbsigma
+cbs bs 0 20f
+
+* WRONG INITIAL STATE
+* The retiming latch starts at b = 1 and V2 starts low, the state that locks the bias chain
+* unless RSTN holds b = 0 through the ramp.
+.ic v(xdut.xcmp.hold)=1 v(xdut.xcmp.holdn)=0 v(xdut.xcmp.q)=1 v(xdut.xcmp.qn)=0 v(xdut.v2)=0
+
+.tran 2n {first+96*period+50n}
+
+.control
+save v(range_flag) v(vddd_flag) v(first_flag) v(iin) v(vdda) v(bs) v(clk) i(vinmeas) i(vrefmeas) i(vddameas) v(xdut.s1) v(xdut.s2) v(xdut.v1) v(xdut.v2) v(vcm)
+run
+let first = v(first_flag)[0]
+let period = 500n
+let start = first + 32 * period
+let stop = first + 96 * period
+meas tran iin_avg avg i(vinmeas) from=$&start to=$&stop
+meas tran iref_avg avg i(vrefmeas) from=$&start to=$&stop
+meas tran idd_avg avg i(vddameas) from=$&start to=$&stop
+meas tran v1_min min v(xdut.v1) from=$&start to=$&stop
+meas tran v1_max max v(xdut.v1) from=$&start to=$&stop
+meas tran v2_min min v(xdut.v2) from=$&start to=$&stop
+meas tran v2_max max v(xdut.v2) from=$&start to=$&stop
+let s1_error = abs(v(xdut.s1) - v(vcm))
+let s2_error = abs(v(xdut.s2) - v(vcm))
+meas tran s1_dev max s1_error from=$&start to=$&stop
+meas tran s2_dev max s2_error from=$&start to=$&stop
+let idd_ma = idd_avg * 1e3
+let s1_dev_mv = s1_dev * 1e3
+let s2_dev_mv = s2_dev * 1e3
+let iin_over = v(iin) - v(vdda)
+meas tran iin_over_vdda_v max iin_over
+echo "idd_ma = $&idd_ma"
+echo "s1_dev_mv = $&s1_dev_mv"
+echo "s2_dev_mv = $&s2_dev_mv"
+
+* BITSTREAM AT THE FALLING CLK EDGES
+let range_value = v(range_flag)[0]
+let vddd_value = v(vddd_flag)[0]
+echo "# written by bench/dc.spice" > dc.txt
+echo "range $&range_value" >> dc.txt
+echo "vddd $&vddd_value" >> dc.txt
+echo "iin $&iin_avg" >> dc.txt
+echo "iref $&iref_avg" >> dc.txt
+let bit_index = 0
+while bit_index < 64
+  let sample = start + bit_index * period + period / 2 + 1n
+  meas tran bsv find v(bs) at=$&sample
+  echo "bit $&bit_index $&bsv" >> dc.txt
+  let bit_index = bit_index + 1
+end
+.endc
+.end

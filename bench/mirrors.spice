@@ -1,0 +1,90 @@
+* range mirror and DAC outputs, range ratio and gain drift
+.param vcm=1.30
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vrange range 0 0
+vb b 0 0
+vbb bb 0 {vdd}
+vcm vcm 0 {vcm}
+vs1 s1 0 {vcm}
+vs2 s2 0 {vcm}
+vib ib 0 1.0
+
+* NORTON SOURCES
+isig 0 nin 1.85u
+rin nin 0 100meg
+cin nin 0 1p
+vin nin iin 0
+iref iref_n 0 5u
+rref iref_n 0 100meg
+cref iref_n 0 1p
+vref iref iref_n 0
+
+.include spice/mirror_array.spice
+xdut iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+
+.control
+op
+let supply = v(vdda)
+set supplyv = $&supply
+echo "# range level step_v iin_a iout_a" > mirrors.txt
+
+* RANGE MIRROR, DAC DUMPED
+foreach rng 0 1
+  let vrng = $rng * $supplyv
+  alter vrange dc = $&vrng
+  foreach lvl 0.25 0.37 1.0
+    let cur = $lvl * 5e-6 * (1 + 9 * $rng)
+    alter isig dc = $&cur
+    foreach dv -0.05 0 0.05
+      let vsum = 1.30 + $dv
+      alter vs1 dc = $&vsum
+      op
+      let iin = i(vin)
+      let iout = -i(vs1)
+      echo "out $rng $lvl $dv $&iin $&iout" >> mirrors.txt
+    end
+  end
+end
+
+* DAC INTO S1, NO INPUT
+alter isig dc = 0
+alter vb dc = $supplyv
+alter vbb dc = 0
+foreach dv -0.05 0 0.05
+  let vsum = 1.30 + $dv
+  alter vs1 dc = $&vsum
+  op
+  let iref = i(vref)
+  let idac = i(vs1)
+  echo "dac $dv $&iref $&idac" >> mirrors.txt
+end
+
+* GAIN OVER TEMPERATURE
+alter vs1 dc = 1.30
+foreach celsius -40 27 125
+  option temp = $celsius
+  alter vb dc = $supplyv
+  alter vbb dc = 0
+  alter isig dc = 0
+  op
+  let iref = i(vref)
+  let idac = i(vs1)
+  set irefv = $&iref
+  set idacv = $&idac
+  alter vb dc = 0
+  alter vbb dc = $supplyv
+  foreach rng 0 1
+    let vrng = $rng * $supplyv
+    alter vrange dc = $&vrng
+    let cur = 0.37 * 5e-6 * (1 + 9 * $rng)
+    alter isig dc = $&cur
+    op
+    let iin = i(vin)
+    let iout = -i(vs1)
+    echo "drift $celsius $rng $&iin $&iout $irefv $idacv" >> mirrors.txt
+  end
+end
+.endc
+.end
