@@ -31,9 +31,11 @@ iprobed 0 iref dc 0 ac 0
 .control
 op
 set supplyv = $&v(vdda)
-echo "# loop level phase_margin_deg crossover_hz" > loops.txt
+echo "# loop level source_capacitance_f phase_margin_deg crossover_hz" > loops.txt
 
-* RANGE MIRROR
+* RANGE MIRROR OVER THE IIN SOURCE CAPACITANCE
+foreach csource 0.1p 0.5p 1p 10p
+alter cin c = $csource
 foreach rng 0 1
   let vrng = $rng * $supplyv
   alter vrange dc = $&vrng
@@ -58,9 +60,11 @@ foreach rng 0 1
     meas ac fcross when loopdb=0 fall=1
     meas ac phcross find loopdeg at=fcross
     let margin = 180 + phcross
-    echo "mirror$rng $lvl $&margin $&fcross" >> loops.txt
+    echo "mirror$rng $lvl $csource $&margin $&fcross" >> loops.txt
   end
 end
+end
+alter cin c = 1p
 
 * DAC
 alter isig dc = 0
@@ -83,6 +87,6 @@ let loopdeg = 180/pi*cph(loop)
 meas ac fcross when loopdb=0 fall=1
 meas ac phcross find loopdeg at=fcross
 let margin = 180 + phcross
-echo "dac 1.0 $&margin $&fcross" >> loops.txt
+echo "dac 1.0 1p $&margin $&fcross" >> loops.txt
 .endc
 .end

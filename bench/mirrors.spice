@@ -61,6 +61,35 @@ foreach dv -0.05 0 0.05
   echo "dac $dv $&iref $&idac" >> mirrors.txt
 end
 
+* S1 WINDOW AT FULL SCALE
+* Edges where the output current has fallen by 0.3 %, against the +-50 mV window about VCM.
+alter vs1 dc = 1.30
+alter vrange dc = 0
+alter isig dc = 5e-6
+alter vb dc = 0
+alter vbb dc = $supplyv
+op
+let centre = -i(vs1)
+set centrev = $&centre
+dc vs1 0.6 1.3 0.002
+let share = -i(vs1) / $centrev
+meas dc s1_min_v when share=0.997 rise=1
+set s1minv = $&s1_min_v
+alter isig dc = 0
+alter vb dc = $supplyv
+alter vbb dc = 0
+alter vs1 dc = 1.30
+op
+let centre = i(vs1)
+set centrev = $&centre
+dc vs1 1.3 3.0 0.002
+let share = i(vs1) / $centrev
+meas dc s1_max_v when share=0.997 fall=1
+let window_low_mv = (1.25 - $s1minv) * 1e3
+let window_high_mv = (s1_max_v - 1.35) * 1e3
+echo "window_low_mv = $&window_low_mv"
+echo "window_high_mv = $&window_high_mv"
+
 * GAIN OVER TEMPERATURE
 alter vs1 dc = 1.30
 foreach celsius -40 27 125

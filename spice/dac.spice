@@ -21,7 +21,7 @@ xd2 vcm bb out2 out2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 
 xtb ib gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 ad=48 as=48 pd=193 ps=193 $ one unit, 5 uA into the bias block
 
 * LOOP CAPACITOR
-xcf iref gate sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ about 0.6 of the gate line, makes the Wilson loop nearly single-pole
+xcf iref gate sky130_fd_pr__cap_mim_m3_1 w=110 l=110 $ about 0.9 of the gate line, makes the Wilson loop nearly single-pole
 
 * WIRE LOAD ESTIMATE, UNTIL DRAWN
 cwire_gate gate vss 50f

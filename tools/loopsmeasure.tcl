@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Records of loops.txt: LOOP LEVEL PHASE_MARGIN_DEG CROSSOVER_HZ
+# Records of loops.txt: LOOP LEVEL SOURCE_CAPACITANCE PHASE_MARGIN_DEG CROSSOVER_HZ
 proc read_loops {path} {
     set margins [dict create]
     foreach record [read_key_values $path] {
@@ -9,20 +9,33 @@ proc read_loops {path} {
         if {$loop ni {mirror0 mirror1 dac}} {
             error "$where: unknown loop '$loop'"
         }
-        if {[llength $values] != 3} {
-            error "$where: a loop line takes level, phase margin and crossover"
+        if {[llength $values] != 4} {
+            error "$where: a loop line takes level, source capacitance, phase margin and crossover"
         }
-        lassign $values level margin crossover
-        set level [parse_number $level "$where: level"]
-        if {[dict exists $margins $loop $level]} {
-            error "$where: $loop at level $level given twice"
+        lassign $values level capacitance margin crossover
+        set point [list [parse_number $level "$where: level"] [parse_capacitance $capacitance "$where: source capacitance"]]
+        if {[dict exists $margins $loop $point]} {
+            error "$where: $loop at level and source capacitance $point given twice"
         }
         if {[parse_number $crossover "$where: crossover"] <= 0} {
             error "$where: no unity-gain crossover"
         }
-        dict set margins $loop $level [parse_number $margin "$where: phase margin"]
+        dict set margins $loop $point [parse_number $margin "$where: phase margin"]
     }
     return $margins
+}
+
+# Capacitances come as ngspice writes them, with an optional p or f suffix.
+proc parse_capacitance {text what} {
+    set scale 1.0
+    if {[regexp -nocase {^(.*[0-9.])([pf])$} $text -> text suffix]} {
+        set scale [expr {[string tolower $suffix] eq "p" ? 1e-12 : 1e-15}]
+    }
+    set value [expr {$scale * [parse_number $text $what]}]
+    if {$value <= 0} {
+        error "$what: $value F is not positive"
+    }
+    return $value
 }
 
 proc main {arguments} {

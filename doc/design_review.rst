@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification, working
+concrete cases by hand. A second reading of the plan added two cases (S1 and S2).
+This table keeps each finding, the test or run that covers it, and where it stands.
+Figures name the run that made them. "signoff run" is the whole
+``signoff run signoff/urbsigma.toml`` on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Range ratio sized at full-scale gm/ID: 400 um^2 units at 0.37 FS give a 3 sigma error of 2.2 %
+     - serious
+     - N units of 960 um^2 (W=48 L=20); the ratio is judged at the worst of 0.25, 0.37 and 1.0 FS
+     - ``mirrors`` bench, row range_ratio_mismatch (30 samples at tt)
+     - Met at tt: 1.21 % at 3 sigma (signoff run). The 30-sample run at ss_cold is not run yet.
+   * - R2
+     - Noise budget does not close at 72 dB with small mirror devices
+     - serious
+     - Same sizing as R1; sizes are frozen only after the noise estimate at every corner
+     - ``noise`` bench (.noise estimate, 5 uA range at midscale)
+     - Estimate at tt: 126 pA mirror, 83 pA DAC, 151 pA in all against 220 pA. Other corners and the model are not run yet.
+   * - R3
+     - Bias chain locks at zero input if b = 1 at power-up
+     - serious
+     - RSTN holds b = 0 through the supply ramp and shorts C1 and C2
+     - Row startup: ``dc`` bench at level 0, both ranges, every corner, starting from b = 1 and V2 low
+     - Met at every corner (signoff run)
+   * - R4
+     - High-range Wilson loop has no phase margin
+     - serious
+     - 7.2 pF from H to G switched in with RANGE, plus a fixed 5.8 pF that also serves the 5 uA range
+     - ``loops`` bench, rows mirror_phase_margin_low and _high at every corner
+     - Met: worst 57.8 degrees in the 5 uA range (0.1 pF source) and 63.9 degrees in the 50 uA range (``loops`` bench, all three corners)
+   * - R5
+     - Agreement bench alone fills the CI time
+     - serious
+     - Agreement runs its transistor runs in parallel workers; faults aim at short benches
+     - README records the wall time of each bench and of the whole run
+     - One dc run takes 35 s on one core; the agreement command is not built yet
+   * - R6
+     - DAC edges follow the comparator's decision time
+     - moderate
+     - Retiming latch clocked tr after CLK drives the steering pairs
+     - ``edges`` bench, V2 - VCM from 1 to 300 mV of both signs
+     - Recorded at tt: tr 39.2 ns, input-dependent edge spread 10 ps, rise-to-fall spread 30 ps
+   * - R7
+     - OTA1 gain and phase margin at the corners
+     - moderate
+     - OTA1 at 160 uA (120 uA tail, 20 uA per branch) with 3 pF at V1
+     - ``ota1`` bench prints gain_db, pm_deg and gm_ms at every corner
+     - Met: 63.4 dB, 62.6 degrees and 0.83 mS at ff_hot (signoff run)
+   * - R8
+     - .noise reads low or NaN through fully-on switches
+     - moderate
+     - The summation takes only listed mirror and DAC devices and refuses a negative or NaN entry
+     - Tests noise_one, noise_negative and noise_nan of the Tcl suite
+     - Done
+   * - R9
+     - Decimator samples BS while it changes
+     - moderate
+     - BS comes from the retiming latch; the decimator samples on the falling edge
+     - ``edges`` bench (BS delay); flow rows with an input delay of 0 to 50 ns
+     - BS changes 39.5 ns after CLK at tt (``edges``). The decimator and its flow are not built yet.
+   * - R10
+     - Over-range input drives IIN to junction breakdown
+     - moderate
+     - p-diode clamp from H to VDDA, a 100 um^2 pfet drain junction
+     - ``make overload``: 2 FS for 20 us, then 0.37 FS, 5 uA range
+     - tt: IIN peaks at VDDA + 0.76 V, err_pct 0.20 % after settling. ss_cold: VDDA + 0.90 V, err_pct 0.68 %, over the 0.8 V aim and open.
+   * - S1
+     - DAC1 switching errors are missing from the model, so the SNDR rows could pass a circuit below 72 dB
+     - moderate
+     - Measure the charge per transition on the transistors and give it to the model
+     - ``dacq`` bench: charge into S1 for the patterns 1111, 0101, 0011 and 0000
+     - Measured (``dacq`` bench, Gear, reltol 1e-5): each pulse loses 0.60 fC at tt, 0.43 fC at ss_cold and 0.69 fC at ff_hot, equal for 0101 and 0011 within 0.1 fC. Scaled from the case, HD2 is about -82 dBc at worst. The model must still take this charge, which is pending.
+   * - S2
+     - Low-range distortion and stability depend on the IIN source capacitance, which has no stated limits
+     - moderate
+     - State the source capacitance range in the pin table and hold the rows at both ends
+     - ``loops`` bench sweeps 0.1, 0.5, 1 and 10 pF, and pm_low_deg is the worst of them
+     - Stability held from 0.1 to 10 pF at every corner (57.8 degrees worst). Distortion at both ends needs the model and is pending.
