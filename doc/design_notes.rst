@@ -121,3 +121,10 @@ Trapezoidal ringing in the charge bench
    charge per transition (one case read -0.08 fC against a converged -0.57 fC). The
    ``dacq`` bench uses Gear integration with ``reltol=1e-5``, which converges to
    about 0.03 fC.
+
+Integrator swing near the ends of the range
+   At 0.7 FS and above, V2 reaches the rails in the dc runs at tt (0.03 V at
+   0.8 FS) and the 64-clock error grows to 0.7 to 1.1 %FS. This is the overload
+   of a second-order loop as its input nears the DAC levels, made worse by the
+   one-sided NRZ DAC. It is not fixed yet. The model will set the usable input
+   range and the state scaling.

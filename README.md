@@ -43,7 +43,7 @@ the corners and both ranges are given.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | DC error at 0.37 FS, typical | 1 %FS | 0.04 %FS | signoff run, `dc` |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.18 %FS (ff_hot, 50 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.19 %FS (ss_cold, 50 uA) | signoff run, `dc` |
 | Start-up at zero input from the wrong state | 2 %FS | 0.007 %FS | signoff run, `dc` at level 0 |
 | VDDA current, typical | 0.3 mA | 0.221 mA | signoff run, `dc` |
 | OTA1 DC gain | 60 dB | 63.4 dB (ff_hot) | signoff run, `ota1` |
@@ -70,6 +70,23 @@ Other recorded runs, outside the rows:
 | Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.76 V, 0.20 %FS (tt); 0.90 V, 0.68 %FS (ss_cold) | `make overload` |
 | S1 window at ss_cold, full scale | 1.06 to 1.58 V | `make mirrors` |
 
+The bitstream mean follows the input over the range (`signoff sim signoff/urbsigma.toml dc
+--corner tt --at level=...`, 64-clock weighted window):
+
+| Level (FS) | Mean, 5 uA range | Mean, 50 uA range | Error, worst range (%FS) | V2 swing (V) |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0.007 | railed high, b = 0 |
+| 0.1 | 0.094 | 0.095 | 0.48 | 1.13 to 2.04 |
+| 0.25 | 0.244 | 0.255 | 0.56 | 0.87 to 1.86 |
+| 0.37 | 0.366 | 0.369 | 0.04 | 1.09 to 1.61 |
+| 0.6 | 0.597 | 0.600 | 0.19 | 0.98 to 1.59 |
+| 0.7 | 0.689 | 0.691 | 0.70 | 0.22 to 1.90 |
+| 0.8 | 0.802 | 0.809 | 1.06 | 0.03 to 1.60 |
+
+In the dc runs at tt, S1 stays within 13 mV of VCM (the peak at the DAC edges), and
+V1 stays between 0.89 and 1.51 V at 0.37 FS. Above 0.7 FS V2 reaches its rails, so
+the usable input range is to be set with the model.
+
 The 0.8 V aim for the IIN peak in overload is missed at ss_cold and stays open. The
 model, the decimator, the layout of the mirror array and three of the four planted
 faults are not built yet; `signoff/pending` lists them.
@@ -77,7 +94,8 @@ faults are not built yet; `signoff/pending` lists them.
 ## Run times
 
 Measured on this 8-core machine. One `dc` run (one corner, one range) takes 35 s of
-wall time on one core. The whole `signoff run` takes about 3 minutes.
+wall time on one core. The whole CI run (`.ci/run` on a clean clone: the Tcl tests, then `signoff run`)
+took 2 min 40 s of wall time, against an aim of 30 minutes.
 
 ## Tools
 
