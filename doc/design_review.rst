@@ -82,7 +82,7 @@ Figures name the run that made them. "signoff run" is the whole
      - moderate
      - Measure the charge per transition on the transistors and give it to the model
      - ``dacq`` bench: charge into S1 for the patterns 1111, 0101, 0011 and 0000
-     - Measured (``dacq`` bench, Gear, reltol 1e-5): each pulse loses 0.60 fC at tt, 0.43 fC at ss_cold and 0.69 fC at ff_hot, equal for 0101 and 0011 within 0.1 fC. Scaled from the case, HD2 is about -82 dBc at worst. The model must still take this charge, which is pending.
+     - Measured (``dacq`` bench, Gear, reltol 1e-5): each pulse loses 0.60 fC at tt, equal for 0101 and 0011 within 0.1 fC. The ss_cold (0.43 fC) and ff_hot (0.69 fC) runs were made with the earlier 16 pF DAC loop capacitor and are not yet repeated with 24 pF. Scaled from the case, HD2 is about -82 dBc at worst. The model must still take this charge, which is pending.
    * - S2
      - Low-range distortion and stability depend on the IIN source capacitance, which has no stated limits
      - moderate

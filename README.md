@@ -66,7 +66,7 @@ Other recorded runs, outside the rows:
 | In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151 pA rms (mirror 126, DAC 83) | `make noise`, tt |
 | Loop delay tr, CLK to b | 39.2 ns (tt), 44.5 (ss_cold), 35.6 (ff_hot) | `make edges` |
 | Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 10 ps (tt) | `make edges` |
-| DAC1 charge lost per pulse | 0.60 fC (tt), 0.43 (ss_cold), 0.69 (ff_hot) | `make dacq` |
+| DAC1 charge lost per pulse | 0.60 fC (tt); 0.43 (ss_cold) and 0.69 (ff_hot) with the earlier 16 pF DAC loop capacitor | `make dacq` |
 | Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.76 V, 0.20 %FS (tt); 0.90 V, 0.68 %FS (ss_cold) | `make overload` |
 | S1 window at ss_cold, full scale | 1.06 to 1.58 V | `make mirrors` |
 
