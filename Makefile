@@ -1,7 +1,7 @@
 CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all sim test unit signoff edges noise overload loops mirrors dacq clean
+.PHONY: all sim test unit signoff edges noise overload loops mirrors dacq crossings clean
 
 all: test
 
@@ -25,6 +25,17 @@ test: unit signoff
 # Records outside CI
 edges noise mirrors loops dacq: build/gen/range_mirror.spice
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
+
+# Shortest bench of each block at the crossings of process, supply, temperature and passives
+CROSSINGS := ss_cold_rc_typ ff_hot_low_vdd ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot
+CROSSING_BENCHES := ota1 ota2 loops mirrors edges dc
+
+crossings: build/gen/range_mirror.spice
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.txt || exit 1; \
+	done; done
+	grep -h '^row' build/crossings/*.txt
 
 overload: build/gen/range_mirror.spice
 	signoff sim $(CONFIG) overload --corner tt --at overload=1
