@@ -1,7 +1,8 @@
 CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit signoff edges noise overload loops mirrors dacq clean
+.PHONY: all sim test unit layout centroid picture signoff edges noise overload loops mirrors dacq clean
 
 all: test
 
@@ -17,10 +18,26 @@ sim: build/gen/range_mirror.spice
 unit:
 	tclsh tests/run.tcl
 
-signoff: build/gen/range_mirror.spice
-	signoff run $(CONFIG)
+# Magic exits 0 even when the script stops on an error, so its log and the GDS
+# are checked.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/unit_array.tcl < /dev/null > magic.log 2>&1
+	@if grep -q Error build/layout/magic.log || [ ! -s build/layout/unit_array.gds ]; then \
+		cat build/layout/magic.log; echo "layout: Magic did not finish unit_array" >&2; exit 1; fi
 
-test: unit signoff
+centroid: layout
+	tclsh tools/centroid.tcl build/layout/unit_array.mag
+
+picture: layout
+	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds doc/unit_array.png
+
+signoff: build/gen/range_mirror.spice layout
+	signoff run $(CONFIG)
+	signoff run signoff/unit_array.toml
+
+test: unit centroid signoff
 
 # Records outside CI
 edges noise mirrors loops dacq: build/gen/range_mirror.spice
