@@ -128,3 +128,58 @@ Integrator swing near the ends of the range
    of a second-order loop as its input nears the DAC levels, made worse by the
    one-sided NRZ DAC. It is not fixed yet. The model will set the usable input
    range and the state scaling.
+
+Unit array layout
+-----------------
+
+The eleven N units and the DAC's P units are drawn as one leaf cell,
+``unit_array``, by ``layout/unit_array.tcl`` from the kit's Magic device
+generators (``make layout``). Every unit is split into two halves. The bottom N
+row holds half a of each unit and the top N row holds half b, turned by 180
+degrees about the array centre, so every N unit has its centroid at that centre.
+The output unit sits in the middle column of both rows with the low-range unit
+beside it. The P row above is mirrored about its centre line with the DAC input
+and output units interleaved (p0 p1 | p1 p0), the bias tap outside them and the
+DAC2 tap in the middle. Each row ends in dummies of the mirror size.
+
+Each mirror half has its own guard ring, and its source is tied to the ring in
+local interconnect. The N cascodes sit between their mirror half and the routing
+channel. The P cascodes sit below their mirror half, each in its own well tied to
+its source through the well's guard ring. Routing is one metal1 track a net in
+two channels (24 tracks between the N rows, 7 below the P row), with metal2
+straps from every terminal. Ports are labelled on the tracks.
+
+``tools/centroid.tcl`` reads the placement back from ``unit_array.mag`` and fails
+when the output unit, the low-range unit and the mean of the ten input units, or
+the DAC input and output units, lie more than 0.5 um apart. The layout fault
+``output_unit_at_row_end`` puts both halves of the output unit at the end of the
+bottom row. DRC and LVS still pass, and the centroid check catches it.
+
+=======================================  =======================================
+Item                                     Result (``signoff run signoff/unit_array.toml``)
+=======================================  =======================================
+Cell size                                293.8 um x 177.5 um, 52 163 um^2
+DRC, Magic and KLayout                   no violation
+LVS                                      66 devices and 20 ports match
+Wiring capacitance                       2404 fF in all, of which 1252 fF is the
+                                         P row well to the substrate; g 86 fF,
+                                         h 26 fF, nout 10 fF, pg 196 fF
+Centroid spread, N and P units           0 um
+Wilson output over +-50 mV (extracted)   0.00040 % (tt) to 0.00081 % (ss_cold)
+=======================================  =======================================
+
+In the extracted bench at ff_hot the output carries 0.18 % less than the input,
+because the nine off units' cascodes hang on H and draw about 4.5 nA from it.
+This is the leakage of finding W3, seen here on the drawn cell.
+
+The extracted netlist is flat. Its devices are renumbered ``X0`` to ``X65``, so
+the drawn names (``n10a``, ``nc10a``, ``p0a``) do not survive extraction, while
+the nets keep their labels (``m0`` to ``m9`` and ``pm0`` are labelled on their
+tracks).
+
+Magic exits without an error status
+   A Tcl error in the layout script stops Magic, but Magic still exits with
+   status 0, so a broken script looked like a finished build. ``make layout``
+   now starts from an empty ``build/layout``, keeps Magic's log and fails when the
+   log holds an error or no GDS was written (checked with a script that raises an
+   error and with a unit size that makes two straps meet).

@@ -88,8 +88,23 @@ V1 stays between 0.89 and 1.51 V at 0.37 FS. Above 0.7 FS V2 reaches its rails, 
 the usable input range is to be set with the model.
 
 The 0.8 V aim for the IIN peak in overload is missed at ss_cold and stays open. The
-model, the decimator, the layout of the mirror array and three of the four planted
-faults are not built yet; `signoff/pending` lists them.
+model, the decimator and two of the four planted faults are not built yet, and the
+drawn unit array is not yet placed in the mirror array; `signoff/pending` lists them.
+
+## Unit array layout
+
+The matched units of the range mirror and the DAC are drawn as one cell,
+`unit_array`, in a common-centroid pattern (doc/unit_array.png, and the design
+notes). `signoff run signoff/unit_array.toml` signs it off on its own, with the
+Wilson output row on the extracted netlist at every corner.
+
+| Figure | Limit | Result |
+|---|---|---|
+| DRC (Magic and KLayout), LVS | clean, match | no violation; 66 devices and 20 ports match |
+| Cell size | | 293.8 um x 177.5 um, 52 163 um^2 |
+| Wilson output change over +-50 mV, output against low-range unit at 2.5 uA, extracted | 0.3 % | 0.00081 % (ss_cold) |
+| Centroid spread of the output, low-range and mean input units | 0.5 um | 0 um |
+| Layout fault (output unit's halves at the row end) | caught | caught by `make centroid` |
 
 ## Run times
 
@@ -102,15 +117,18 @@ took 2 min 40 s of wall time, against an aim of 30 minutes.
 The sign-off command `signoff` is a tool the project needs. It is installed on the
 build machines and is not part of this repository. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-on the pending list, `signoff/pending`, which CI prints. ngspice, tclsh and make are
-the other tools used.
+on the pending list, `signoff/pending`, which CI prints. ngspice, Magic, tclsh and make are
+the other tools used, and KLayout's Python module draws the layout picture.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole modulator at typical with a DC input of 0.37 FS, both ranges; prints the bitstream mean and its error |
-| `make test` | the Tcl measurement tests, then `signoff run signoff/urbsigma.toml` |
+| `make test` | the Tcl tests, the centroid check, then `signoff run` on signoff/urbsigma.toml and signoff/unit_array.toml |
 | `make overload` | 2 FS for 20 us, then 0.37 FS (5 uA range, tt) |
 | `make edges`, `make noise`, `make loops`, `make mirrors`, `make dacq` | one bench at tt, ss_cold and ff_hot |
+| `make layout` | draws the unit array in Magic into build/layout (about 0.5 s) |
+| `make centroid` | the layout, then the common-centroid check of its placement |
+| `make picture` | the layout, then doc/unit_array.png through KLayout |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -120,7 +138,8 @@ the other tools used.
 |---|---|
 | spice/ | one subcircuit a file; `range_mirror.spice` is typed out by `tools/gen_range_mirror.tcl` |
 | bench/ | ngspice testbenches |
-| tools/ | measurement scripts in Tcl and the netlist generator |
+| layout/ | the Magic script of the unit array and its picture script |
+| tools/ | measurement scripts in Tcl, the netlist generator and the centroid check |
 | tests/ | Tcl tests (`tests/run.tcl`), their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
