@@ -11,6 +11,10 @@ build/gen/range_mirror.spice: tools/gen_range_mirror.tcl
 	mkdir -p build/gen
 	tclsh $< > $@
 
+build/gen/unit_array.spice: tools/gen_unit_array.tcl
+	mkdir -p build/gen
+	tclsh $< > $@
+
 # Whole modulator at typical, DC input of 0.37 FS in both ranges
 sim: build/gen/range_mirror.spice
 	signoff sim $(CONFIG) dc --corner tt
@@ -33,7 +37,7 @@ centroid: layout
 picture: layout
 	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds doc/unit_array.png
 
-signoff: build/gen/range_mirror.spice layout
+signoff: build/gen/range_mirror.spice build/gen/unit_array.spice layout
 	signoff run $(CONFIG)
 	signoff run signoff/unit_array.toml
 

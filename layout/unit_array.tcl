@@ -21,18 +21,18 @@ set n_top_row    {dummy n9b n7b n5b n3b n1b n10b n0b n2b n4b n6b n8b dummy}
 set p_row {dummy p2a p0a p1a p3 p1b p0b p2b dummy}
 
 # Nets of each unit: mirror drain and gate, then cascode drain, gate and source
-set n_nets [dict create 10 {g g nout h g} 0 {m0 g h h m0} dummy {vss vss vss vss vss}]
+set n_nets [dict create 10 {g g nout hc g} 0 {m0 g h h m0} dummy {vss vss vss vss vss}]
 for {set k 1} {$k <= 9} {incr k} {
     dict set n_nets $k [list m$k g$k hs hs m$k]
 }
 # (p2 is the bias tap and p3 the DAC2 tap, both without cascodes).
-set p_nets [dict create 0 {pm0 pg iref iref pm0} 1 {pg pg pout iref pg} \
+set p_nets [dict create 0 {pm0 pg iref iref pm0} 1 {pg pg pout pc pg} \
     2 {ib pg} 3 {out2 pg} dummy {vdda vdda}]
 
 # Tracks from the bottom of each channel, and the ports in schematic order
-set n_tracks {vss m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 g g1 g2 g3 g4 g5 g6 g7 g8 g9 h hs nout}
-set p_tracks {out2 ib pout iref pm0 pg vdda}
-set ports {vss vdda h hs g g1 g2 g3 g4 g5 g6 g7 g8 g9 nout iref pg pout ib out2}
+set n_tracks {vss m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 g g1 g2 g3 g4 g5 g6 g7 g8 g9 h hc hs nout}
+set p_tracks {out2 ib pout pc iref pm0 pg vdda}
+set ports {vss vdda h hc hs g g1 g2 g3 g4 g5 g6 g7 g8 g9 nout iref pc pg pout ib out2}
 
 # GEOMETRY (um)
 set track_pitch 1.0

@@ -15,6 +15,17 @@ test noise_figure_names {
     figure_names [run noisesum $cases/noise_two.txt $cases/noise_two_groups.txt]
 } {in_mirror_pa in_dac_pa in_total_pa}
 
+# GROUPS OF THE BENCH
+# The committed groups take the unit array's devices by model, so the extracted
+# names (x3, x17, x0) and the schematic names give the same sums. The range
+# switch with a negative total and the steering switch with a NaN total lie
+# outside the array.
+test noise_extracted_mirror {figure [run noisesum $cases/noise_extracted.txt bench/noise_groups.txt] in_mirror_pa} 300
+test noise_extracted_dac {figure [run noisesum $cases/noise_extracted.txt bench/noise_groups.txt] in_dac_pa} 400
+test noise_schematic_units_total {
+    figure [run noisesum $cases/noise_schematic_units.txt bench/noise_groups.txt] in_total_pa
+} 500
+
 # LINE ORDER
 test noise_line_order {
     string equal [dict get [run noisesum $cases/noise_two.txt $cases/noise_two_groups.txt] stdout] \
