@@ -21,7 +21,7 @@ cref iref 0 1p
 
 * PROBES AT THE CASCODE GATES
 * Voltage and current injection (Tian) between the diode node and the cascode gate.
-xunits 0 vdda iin mirror_gate iin gate gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 s1 iref dac_gate dac_line dac_out ib dac_out2 unit_array
+xunits 0 vdda iin mirror_gate iin gate gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 s1 iref dac_gate dac_line dac_input dac_out ib dac_out2 unit_array
 xrange iin gate gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 range vdda 0 range_mirror
 xdac iref dac_line dac_out dac_out2 s1 s2 vcm b bb vdda 0 dac
 vprobe mirror_gate iin dc 0 ac 0

@@ -20,7 +20,7 @@ cref iref_n 0 1p
 vref iref iref_n 0
 
 * Low range: the switched units are off and their cascodes hang on the input.
-xdut 0 vdda h h h g 0 0 0 0 0 0 0 0 0 nout iref iref pg pout ib out2 unit_array
+xdut 0 vdda h h h g 0 0 0 0 0 0 0 0 0 nout iref iref pg pm0 pout ib out2 unit_array
 .include spice/unit_array.spice
 
 .control

@@ -32,7 +32,7 @@ set p_nets [dict create 0 {pm0 pg iref iref pm0} 1 {pg pg pout pc pg} \
 # Tracks from the bottom of each channel, and the ports in schematic order
 set n_tracks {vss m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 g g1 g2 g3 g4 g5 g6 g7 g8 g9 h hc hs nout}
 set p_tracks {out2 ib pout pc iref pm0 pg vdda}
-set ports {vss vdda h hc hs g g1 g2 g3 g4 g5 g6 g7 g8 g9 nout iref pc pg pout ib out2}
+set ports {vss vdda h hc hs g g1 g2 g3 g4 g5 g6 g7 g8 g9 nout iref pc pg pm0 pout ib out2}
 
 # GEOMETRY (um)
 set track_pitch 1.0
