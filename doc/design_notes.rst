@@ -128,3 +128,17 @@ Integrator swing near the ends of the range
    of a second-order loop as its input nears the DAC levels, made worse by the
    one-sided NRZ DAC. It is not fixed yet. The model will set the usable input
    range and the state scaling.
+
+Range ratio leakage at ff_hot
+   At ff_hot the nominal range ratio was off by 0.54 % and the 30-sample ratio
+   reached 1.61 % at 3 sigma (``mirrors``, ff_hot). Each off gate switch (W=2
+   L=0.5) leaked 0.41 nA off the gate line, which the output cascode supplied, and
+   in the 5 uA range each off unit drew 0.56 nA out of IIN through its cascode,
+   since its mirror device leaks at zero gate voltage. The gate switches and
+   pull-downs are now W=1 L=4. A pfet switch (W=20 L=1, gate on the inverted range
+   pin) joins the cascodes of units 1 to 9 to H in the 50 uA range only, and a
+   W=1 L=4 nfet pulls their node low in the 5 uA range, so each off unit leaks
+   through two off devices in series. The nominal ratio error is now 0.093 % at
+   ff_hot (0.033 % tt, 0.019 % ss_cold) and the 30-sample figure at ff_hot is
+   1.02 % (``mirrors``, ``--samples 30``). The switch drop lowers the drains of
+   units 1 to 9 by about 0.1 V at full scale, which is what the tt figure shows.

@@ -4,6 +4,7 @@
 
 set mirror {w=48 l=20 ad=24 as=24 pd=97 ps=97}
 set cascode {w=20 l=1 ad=10 as=10 pd=41 ps=41}
+set gate_switch {w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3}
 set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
 
@@ -23,13 +24,20 @@ puts "xmu0 shift0 gate vss vss $nfet $mirror"
 puts "xmc0 iin iin shift0 vss $nfet $cascode"
 puts ""
 puts "* SWITCHED INPUT UNITS"
-puts "* The gate switches are nfets because G sits below the pfet threshold."
+puts "* The gate switches are nfets because G sits below the pfet threshold. Switches and"
+puts "* pull-downs are long and narrow, since their leakage at 125 C moves the range ratio."
 for {set unit 1} {$unit <= 9} {incr unit} {
     puts "xmu$unit shift$unit gate$unit vss vss $nfet $mirror"
-    puts "xmc$unit iin iin shift$unit vss $nfet $cascode"
-    puts "xsg$unit gate range gate$unit vss $nfet w=2 l=0.5 ad=1 as=1 pd=5 ps=5"
-    puts "xsd$unit gate$unit rangeb vss vss $nfet w=2 l=0.5 ad=1 as=1 pd=5 ps=5"
+    puts "xmc$unit switched switched shift$unit vss $nfet $cascode"
+    puts "xsg$unit gate range gate$unit vss $nfet $gate_switch"
+    puts "xsd$unit gate$unit rangeb vss vss $nfet $gate_switch"
 }
+puts ""
+puts "* INPUT SWITCH OF THE SWITCHED UNITS"
+puts "* In the 5 uA range the nine cascodes are cut off H and pulled low, so each off unit"
+puts "* leaks through two off devices in series instead of drawing from IIN."
+puts "xsh iin rangeb switched vdda $pfet w=20 l=1 ad=10 as=10 pd=41 ps=41 \$ 45 uA at full scale with about 0.1 V drop"
+puts "xsl switched rangeb vss vss $nfet $gate_switch"
 puts ""
 puts "* LOOP CAPACITORS"
 puts "xcl iin gate sky130_fd_pr__cap_mim_m3_1 w=54 l=54 \$ both ranges, sets the 5 uA loop margin"
