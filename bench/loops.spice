@@ -1,4 +1,4 @@
-* Wilson loop gains, broken at the cascode gate
+* Wilson and input-stage loop gains, broken at the cascode gate and the follower gate
 .param vcm=1.30
 
 * SUPPLIES AND CONTROLS
@@ -9,7 +9,7 @@ vbb bb 0 0
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
-vib ib 0 1.0
+xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * NORTON SOURCES
 isig 0 iin 1.85u
@@ -18,15 +18,25 @@ cin iin 0 1p
 iref iref 0 5u
 rref iref 0 100meg
 cref iref 0 1p
+isense 0 iin_sense 1.85u
+rsense iin_sense 0 100meg
+csense iin_sense 0 1p
 
 * PROBES AT THE CASCODE GATES
 * Voltage and current injection (Tian) between the diode node and the cascode gate.
-xrange iin mirror_gate s1 range vdda 0 range_mirror
-vprobe mirror_gate iin dc 0 ac 0
-iprobe 0 iin dc 0 ac 0
+xrange iin iin h mirror_gate s1 range ib vdda 0 range_mirror
+vprobe mirror_gate h dc 0 ac 0
+iprobe 0 h dc 0 ac 0
+
 xdac iref dac_gate s1 s2 vcm b bb ib vdda 0 dac
 vprobed dac_gate iref dc 0 ac 0
 iprobed 0 iref dc 0 ac 0
+
+* PROBES AT THE INPUT FOLLOWER GATE
+* A second copy of the range mirror, with its Wilson closed, breaks the input loop.
+xsense iin_sense follower_gate h_sense h_sense s1 range ib vdda 0 range_mirror
+vprobes follower_gate iin_sense dc 0 ac 0
+iprobes 0 iin_sense dc 0 ac 0
 
 .control
 op
@@ -36,22 +46,26 @@ echo "# loop level source_capacitance_f phase_margin_deg crossover_hz" > loops.t
 * RANGE MIRROR OVER THE IIN SOURCE CAPACITANCE
 foreach csource 0.1p 0.5p 1p 10p
 alter cin c = $csource
+alter csense c = $csource
 foreach rng 0 1
   let vrng = $rng * $supplyv
   alter vrange dc = $&vrng
   foreach lvl 0.25 0.37 1.0
     let cur = $lvl * 5e-6 * (1 + 9 * $rng)
     alter isig dc = $&cur
+    alter isense dc = $&cur
+
+    * WILSON LOOP
     alter vprobe acmag = 1
     alter iprobe acmag = 0
     ac dec 20 100 1g
-    let va = v(iin)
+    let va = v(h)
     let ia = vprobe#branch
     set plota = $curplot
     alter vprobe acmag = 0
     alter iprobe acmag = 1
     ac dec 20 100 1g
-    let vb2 = v(iin)
+    let vb2 = v(h)
     let ib2 = vprobe#branch
     let q = 2*({$plota}.ia*vb2 - {$plota}.va*ib2) - {$plota}.va - ib2
     let loop = -1/(1 - 1/q)
@@ -61,15 +75,38 @@ foreach rng 0 1
     meas ac phcross find loopdeg at=fcross
     let margin = 180 + phcross
     echo "mirror$rng $lvl $csource $&margin $&fcross" >> loops.txt
+    alter iprobe acmag = 0
+
+    * INPUT LOOP
+    alter vprobes acmag = 1
+    alter iprobes acmag = 0
+    ac dec 20 100 1g
+    let va = v(iin_sense)
+    let ia = vprobes#branch
+    set plota = $curplot
+    alter vprobes acmag = 0
+    alter iprobes acmag = 1
+    ac dec 20 100 1g
+    let vb2 = v(iin_sense)
+    let ib2 = vprobes#branch
+    let q = 2*({$plota}.ia*vb2 - {$plota}.va*ib2) - {$plota}.va - ib2
+    let loop = -1/(1 - 1/q)
+    let loopdb = db(loop)
+    let loopdeg = 180/pi*cph(loop)
+    meas ac fcross when loopdb=0 fall=1
+    meas ac phcross find loopdeg at=fcross
+    let margin = 180 + phcross
+    echo "input$rng $lvl $csource $&margin $&fcross" >> loops.txt
+    alter iprobes acmag = 0
   end
 end
 end
 alter cin c = 1p
+alter csense c = 1p
 
 * DAC
 alter isig dc = 0
-alter vprobe acmag = 0
-alter iprobe acmag = 0
+alter isense dc = 0
 alter vprobed acmag = 1
 ac dec 20 100 1g
 let va = v(iref)

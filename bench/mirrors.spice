@@ -9,7 +9,7 @@ vbb bb 0 {vdd}
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
-vib ib 0 1.0
+xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * NORTON SOURCES
 isig 0 nin 1.85u

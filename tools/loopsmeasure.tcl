@@ -6,7 +6,7 @@ proc read_loops {path} {
     foreach record [read_key_values $path] {
         lassign $record line loop values
         set where "$path:$line"
-        if {$loop ni {mirror0 mirror1 dac}} {
+        if {$loop ni {mirror0 mirror1 input0 input1 dac}} {
             error "$where: unknown loop '$loop'"
         }
         if {[llength $values] != 4} {
@@ -50,6 +50,16 @@ proc main {arguments} {
         }
         lappend figures $name [lowest [dict values [dict get $margins $loop]]]
     }
+
+    # The input stage is one figure over both ranges.
+    set input_margins {}
+    foreach loop {input0 input1} {
+        if {![dict exists $margins $loop]} {
+            error "$path: no $loop loop"
+        }
+        lappend input_margins {*}[dict values [dict get $margins $loop]]
+    }
+    lappend figures pm_input_deg [lowest $input_margins]
     foreach {name value} $figures {
         puts [figure_line $name $value]
     }
