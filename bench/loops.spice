@@ -9,7 +9,6 @@ vbb bb 0 0
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * NORTON SOURCES
 isig 0 iin 1.85u
@@ -21,6 +20,9 @@ cref iref 0 1p
 isense 0 iin_sense 1.85u
 rsense iin_sense 0 100meg
 csense iin_sense 0 1p
+
+* BIAS FOR THE INPUT STAGES
+xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * PROBES AT THE CASCODE GATES
 * Voltage and current injection (Tian) between the diode node and the cascode gate.

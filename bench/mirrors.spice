@@ -9,7 +9,6 @@ vbb bb 0 {vdd}
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * NORTON SOURCES
 isig 0 nin 1.85u
@@ -23,6 +22,7 @@ vref iref iref_n 0
 
 .include spice/mirror_array.spice
 xdut iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 .control
 op

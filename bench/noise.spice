@@ -9,7 +9,6 @@ vbb bb 0 0
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * NORTON SOURCES AT MIDSCALE
 isig 0 iin 2.5u ac 1
@@ -21,6 +20,7 @@ cref iref 0 1p
 
 .include spice/mirror_array.spice
 xdut iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * OUTPUT CURRENT AS A VOLTAGE
 * One volt for each ampere into S1, so that .noise integrates the output current in A^2.

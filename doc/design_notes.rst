@@ -35,6 +35,81 @@ About 140 mV on each side at ss_cold is more than the 50 mV margin that we need.
 It can still be spent on overdrive when the unit sizes are frozen after the noise
 and mismatch runs at every corner.
 
+Range mirror distortion
+-----------------------
+
+The ``tone`` bench drives the range mirror alone with the specification's tone
+(2 kHz, -6 dBFS about midscale) through the 100 MOhm Norton source, holds S1 at
+1.30 V and takes the harmonics of the S1 current over the second tone period, with
+Gear integration and ``reltol=1e-6``. It covers both ranges at 0.1 pF and 10 pF of
+source capacitance and prints the worst HD2 and HD3. A known sine on the same time
+grid reads below -160 dBc, and halving the time step or measuring a later period
+moves the figures by 0.12 dB at most (ff_hot). One corner takes about 8 s.
+
+The charge on the moving nodes is the mirror's error current,
+C_G dV_G/dt - Cf (1 + 1/N) dVGS4/dt - ((C_H + C_source)/N) dV_H/dt, and the
+first cut left it uncancelled. The design now removes the source term and nulls
+the rest:
+
+* A regulated common gate (pfet W=80 L=1, its gate driven by an nfet follower and
+  a common-source stage) holds IIN at about 2.7 V (2.85 V at ss_cold). IIN moves
+  by 1.6 mV peak to peak over the tone, against 260 mV on H, so neither the source
+  capacitance nor the 100 MOhm carry a curved current.
+* The cascode has the W/L of the mirror device (W=4.8 L=2), so VGS4 follows V_G
+  in shape over the corners and a fixed Cf can null the charge.
+* Cf is an accumulation-mode pfet (gate on H, n-well on G), whose capacitance
+  follows the gate capacitance over the corners better than a MIM. In the 50 uA
+  range the switched part mixes pfet and MIM, because the null moved by -10 %
+  from ss_cold to ff_hot with pfet alone and by +12 % with MIM alone.
+* 45 kOhm in series with the fixed Cf turns its right-half-plane zero into a
+  lead, which the low-range loop needs once H no longer carries the source
+  capacitance.
+
+HD2 and HD3 in dBc per case (``tone``):
+
+==========  =======  ===========  ===========  ===========  ===========
+Attempt     Corner   5 uA, 0.1p   5 uA, 10p    50 uA, 0.1p  50 uA, 10p
+==========  =======  ===========  ===========  ===========  ===========
+first cut   tt       -61.6/-72.6  -51.9/-63.3  -66.8/-81.3  -70.8/-87.4
+first cut   ss_cold  -62.8/-73.8  -53.8/-65.2  -70.3/-85.9  -75.2/-95.5
+first cut   ff_hot   -59.3/-70.2  -49.5/-60.8  -63.9/-77.9  -67.6/-83.2
+2           tt       -96.4/-118   -90.9/-99.8  -89.0/-115   -89.3/-112
+2           ss_cold  -93.1/-111   -91.2/-102   -100.2/-100  -101.1/-99.8
+2           ff_hot   -103.4/-107  -87.9/-95.9  -86.9/-107   -87.5/-106
+3           tt       -95.9/-117   -91.0/-100   -96.0/-102   -97.4/-102
+3           ss_cold  -92.8/-110   -91.1/-102   -90.5/-96.1  -90.5/-96.0
+3           ff_hot   -105.4/-107  -88.2/-96.1  -90.0/-98.2  -90.9/-98.0
+==========  =======  ===========  ===========  ===========  ===========
+
+* First cut: the circuit as landed, Cf of 5.8 pF plus 7.2 pF switched (MIM). The
+  ss_cold row was run with the first-cut mirror and an ideal 1.0 V on the bias
+  tap, which the first-cut mirror does not use.
+* Attempt 1 was exploratory and is not in the table. A deck drove H from an ideal
+  current source and swept a MIM Cf on the first-cut units. The null reached
+  -85 dBc at tt and ss_cold in the 5 uA range but only -75.5 dBc at ff_hot, and
+  in the 50 uA range it moved by about 15 % of Cf between the corners. Both led
+  to attempt 2, and the ff_hot floor led to the floating-node note below.
+* Attempt 2: input stage, matched cascode and the pfet and MIM Cf, without the
+  series resistor. The low-range Wilson margin fell to 53.5 degrees (``loops``,
+  tt), below the 55 degree row.
+* Attempt 3 (current): as 2 with the 45 kOhm lead resistor and the switched MIM
+  at 65 um instead of 64 um. The 50 uA null is narrow, since a MIM side of 60 or
+  68 um gives -76 or -80 dBc at the worst corner. The low-range 10 pF case at
+  ff_hot is limited by the 1.6 mV left on IIN.
+
+Loop margins of attempt 3 (``loops``, worst over 0.1 to 10 pF and 0.25 to 1 FS):
+
+==========  ===============  ===============  ================
+Corner      5 uA range       50 uA range      Input stage
+==========  ===============  ===============  ================
+tt          68.1             81.7             71.2
+ss_cold     72.5             81.1             74.6
+ff_hot      64.9             83.1             67.3
+==========  ===============  ===============  ================
+
+The input stage adds 1.8 uA from VDDA (three 0.6 uA branches off the bias line)
+and 2.3 pA to the in-band noise estimate (``noise``, tt, mirror still 126 pA).
+
 Failures and fixes
 ------------------
 
@@ -138,7 +213,46 @@ Range ratio leakage at ff_hot
    pull-downs are now W=1 L=4. A pfet switch (W=20 L=1, gate on the inverted range
    pin) joins the cascodes of units 1 to 9 to H in the 50 uA range only, and a
    W=1 L=4 nfet pulls their node low in the 5 uA range, so each off unit leaks
-   through two off devices in series. The nominal ratio error is now 0.093 % at
-   ff_hot (0.033 % tt, 0.019 % ss_cold) and the 30-sample figure at ff_hot is
-   1.02 % (``mirrors``, ``--samples 30``). The switch drop lowers the drains of
-   units 1 to 9 by about 0.1 V at full scale, which is what the tt figure shows.
+   through two off devices in series. The nominal ratio error became 0.093 % at
+   ff_hot (0.033 % tt, 0.019 % ss_cold) and the 30-sample figure at ff_hot 1.02 %
+   (``mirrors``, ``--samples 30``). The switch drop lowers the drains of units 1
+   to 9 by about 0.1 V at full scale, which is what the tt figure shows. With the
+   input stage and the shorter cascode the nominal errors are 0.058 % (ff_hot),
+   0.026 % (tt) and 0.015 % (ss_cold), and 30 samples give 0.99 %, 1.22 % and
+   1.52 % at 3 sigma.
+
+Floating loop capacitor node in the 5 uA range
+   The switched loop capacitor hung from H on a node that only an off nfet joined
+   to G in the 5 uA range. At ff_hot that switch leaked, the node drifted with a
+   time constant of several ms and fed a signal-dependent current into G, which
+   set a floor of about -75 dBc at 2 kHz and -83 dBc at 200 Hz (exploratory
+   ideal-drive deck, ff_hot). The switched part is now shorted onto G in the
+   5 uA range and joined to H by a pfet in the 50 uA range, so no node floats.
+
+MIM loop capacitor against gate capacitance
+   With a MIM Cf the 50 uA null needed 8210 um^2 at ss_cold and 9181 um^2 at
+   ff_hot, since the MIM corners move by +11.5 % and -11 % while the charge to be
+   cancelled moves by only about +6 % and -5.5 %. An accumulation-mode pfet alone
+   moved the other way (-10 %). The 50 uA part now mixes both, which holds the
+   null within about 2 % over the three corners (``tone``). The areas come from
+   the exploratory deck with an ideal current into H.
+
+Low-range Wilson margin with a quiet H
+   Once the input stage took the source capacitance off H, the 5 uA loop crossed
+   over at 0.7 MHz with 53.5 degrees (``loops``, tt), because the path from G
+   through Cf back to H opposes M1 and adds a right-half-plane zero. A capacitor
+   from H to ground helped (61.7 degrees with 1 pF) but takes from the charge
+   null. 45 kOhm of res_high_po in series with the fixed Cf gives 64.9 degrees or
+   more at every corner and leaves the charge at 2 kHz unchanged.
+
+Input stage start-up
+   With its compensation returned to ground, the common-gate drive sat near 0 V
+   until the bias line settled and then rose at the 0.6 uA load current, so IIN
+   reached its level only 16 us after the supply ramp and the dc run at tt read
+   0.56 %FS. Returned to VDDA, the drive rises with the supply, IIN overshoots to
+   VDDA + 0.4 V until the bias arrives and the mirror output has settled 7 us after
+   the ramp. The dc run at tt now reads 0.27 %FS (0.08 %FS with RSTN released at
+   20 us). The first-cut mirror only began to conduct about 8 us after the ramp,
+   which hid the slow DAC wake-up at 0.37 FS. The new input stage passes the input
+   at once, so the loop now overloads from the release at 6 us until the DAC
+   settles near 12 us, as the review of the first circuit predicted at 0.75 FS.

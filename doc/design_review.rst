@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification, working
-concrete cases by hand. A second reading of the plan added two cases (S1 and S2).
+concrete cases by hand. A second reading of the plan added two cases (S1 and S2),
+and the review of the first circuit added W3 and W4 for the range mirror.
 This table keeps each finding, the test or run that covers it, and where it stands.
 Figures name the run that made them. "signoff run" is the whole
 ``signoff run signoff/urbsigma.toml`` on the schematic netlists.
@@ -21,14 +22,14 @@ Figures name the run that made them. "signoff run" is the whole
      - Range ratio sized at full-scale gm/ID: 400 um^2 units at 0.37 FS give a 3 sigma error of 2.2 %
      - serious
      - N units of 960 um^2 (W=48 L=20); the ratio is judged at the worst of 0.25, 0.37 and 1.0 FS
-     - ``mirrors`` bench, row range_ratio_mismatch (30 samples at tt)
-     - Met at tt: 1.21 % at 3 sigma (signoff run). The 30-sample run at ss_cold is not run yet.
+     - ``mirrors`` bench, row range_ratio_mismatch (30 samples at every corner)
+     - Met at every corner: 1.22 % (tt), 1.52 % (ss_cold), 0.99 % (ff_hot) at 3 sigma (``mirrors --samples 30``).
    * - R2
      - Noise budget does not close at 72 dB with small mirror devices
      - serious
      - Same sizing as R1; sizes are frozen only after the noise estimate at every corner
      - ``noise`` bench (.noise estimate, 5 uA range at midscale)
-     - Estimate at tt: 126 pA mirror, 83 pA DAC, 151 pA in all against 220 pA. Other corners and the model are not run yet.
+     - Estimate at tt: 126 pA mirror, 83 pA DAC, 2.3 pA input stage, 151 pA in all against 220 pA. Other corners and the model are not run yet.
    * - R3
      - Bias chain locks at zero input if b = 1 at power-up
      - serious
@@ -38,9 +39,9 @@ Figures name the run that made them. "signoff run" is the whole
    * - R4
      - High-range Wilson loop has no phase margin
      - serious
-     - 7.2 pF from H to G switched in with RANGE, plus a fixed 5.8 pF that also serves the 5 uA range
+     - Accumulation-mode pfet from H to G with 45 kOhm in series for the 5 uA range, plus pfet and MIM switched in with RANGE, sized for the charge null (W4)
      - ``loops`` bench, rows mirror_phase_margin_low and _high at every corner
-     - Met: worst 57.8 degrees in the 5 uA range (0.1 pF source) and 63.9 degrees in the 50 uA range (``loops`` bench, all three corners)
+     - Met: worst 64.9 degrees in the 5 uA range and 81.1 degrees in the 50 uA range (``loops`` bench, all three corners)
    * - R5
      - Agreement bench alone fills the CI time
      - serious
@@ -76,7 +77,7 @@ Figures name the run that made them. "signoff run" is the whole
      - moderate
      - p-diode clamp from H to VDDA, a 100 um^2 pfet drain junction
      - ``make overload``: 2 FS for 20 us, then 0.37 FS, 5 uA range
-     - tt: IIN peaks at VDDA + 0.76 V, err_pct 0.20 % after settling. ss_cold: VDDA + 0.90 V, err_pct 0.68 %, over the 0.8 V aim and open.
+     - First cut, clamp on H: tt VDDA + 0.76 V, err_pct 0.20 %; ss_cold VDDA + 0.90 V, err_pct 0.68 %, over the 0.8 V aim and open. The clamp now sits on the IIN pin ahead of the input stage: tt VDDA + 0.73 V, err_pct 0.013 %; ss_cold VDDA + 0.89 V, err_pct 0.34 %, still over the aim and open.
    * - S1
      - DAC1 switching errors are missing from the model, so the SNDR rows could pass a circuit below 72 dB
      - moderate
@@ -88,4 +89,16 @@ Figures name the run that made them. "signoff run" is the whole
      - moderate
      - State the source capacitance range in the pin table and hold the rows at both ends
      - ``loops`` bench sweeps 0.1, 0.5, 1 and 10 pF, and pm_low_deg is the worst of them
-     - Stability held from 0.1 to 10 pF at every corner (57.8 degrees worst). Distortion at both ends needs the model and is pending.
+     - Stability held from 0.1 to 10 pF at every corner (64.9 degrees worst, ``loops``). The ``tone`` bench measures the mirror's distortion at 0.1 and 10 pF (see W4). The model's SNDR at both ends is pending.
+   * - W3
+     - Range ratio at ff_hot carries 0.54 % of leakage from the off range switches and off units
+     - serious
+     - Long, narrow gate switches and pull-downs; the switched units' cascodes are cut off H and pulled low in the 5 uA range
+     - ``mirrors`` bench, row range_ratio_mismatch with 30 samples at every corner
+     - Nominal ratio error 0.058 % at ff_hot (``mirrors``). 30 samples at 3 sigma: 1.22 % (tt), 1.52 % (ss_cold), 0.99 % (ff_hot), against 1.61 % at ff_hot before.
+   * - W4
+     - Range mirror distortion caps SNDR near 60 dB (HD2 -52 to -71 dBc at 2 kHz)
+     - serious
+     - Regulated common gate holds IIN still; cascode W/L equal to the mirror device; Cf of accumulation pfet and MIM sized at the charge null in each range
+     - ``tone`` bench, both ranges, 0.1 and 10 pF, every corner
+     - HD2 at or under -88.2 dBc and HD3 at or under -96.0 dBc at every corner (``tone``). No locked row holds the figure yet.

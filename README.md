@@ -25,7 +25,7 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
 | VDDD | supply | 1.6 to 1.95 V | level-shifter output supply |
 | VSS | ground | | common ground |
-| IIN | input | analog | sensed current sunk by the IP, 0 to 5 uA (RANGE low) or 0 to 50 uA (RANGE high); sits near 2.0 V; clamped to VDDA by a p-diode; source capacitance 0.1 to 10 pF |
+| IIN | input | analog | sensed current sunk by the IP, 0 to 5 uA (RANGE low) or 0 to 50 uA (RANGE high); held at about 2.7 V (2.69 V ff_hot to 2.85 V ss_cold) by a regulated common gate; clamped to VDDA by a p-diode; source capacitance 0.1 to 10 pF |
 | IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias |
 | VCM | input | analog | summing-node bias, 1.30 V; decoupled on chip (10 pF), takes the dumped DAC current |
 | CLK | input | VDDA logic | 2 MHz; the rising edge samples V2 |
@@ -37,24 +37,26 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 
 All figures below are from the schematic netlists (no layout is drawn yet), with
 estimated junction areas and wire loads. "signoff run" is the whole
-`signoff run signoff/urbsigma.toml` at tt, ss_cold and ff_hot. Worst values over
-the corners and both ranges are given.
+`signoff run signoff/urbsigma.toml` at tt, ss_cold and ff_hot, made before the
+range mirror got its input stage; rows that name a bench and its corners were run
+with the current range mirror. Worst values over the corners and both ranges are
+given.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error at 0.37 FS, typical | 1 %FS | 0.04 %FS | signoff run, `dc` |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.19 %FS (ss_cold, 50 uA) | signoff run, `dc` |
-| Start-up at zero input from the wrong state | 2 %FS | 0.007 %FS | signoff run, `dc` at level 0 |
-| VDDA current, typical | 0.3 mA | 0.221 mA | signoff run, `dc` |
+| DC error at 0.37 FS, typical | 1 %FS | 0.27 %FS (5 uA) | `dc`, tt |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.39 %FS (ss_cold, 50 uA); ff_hot not run | `dc`, tt and ss_cold |
+| Start-up at zero input from the wrong state | 2 %FS | 0.029 %FS (tt) | `dc` at level 0, tt and ss_cold; ff_hot not run |
+| VDDA current, typical | 0.3 mA | 0.222 mA | `dc`, tt |
 | OTA1 DC gain | 60 dB | 63.4 dB (ff_hot) | signoff run, `ota1` |
 | First integrator phase margin | 55 deg | 62.6 deg (ff_hot) | signoff run, `ota1` |
 | Second integrator phase margin | 55 deg | 66.1 deg (ff_hot) | signoff run, `ota2` |
-| Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 57.8 deg | `loops` at each corner |
-| Input Wilson phase margin, 50 uA range | 55 deg | 63.9 deg (ff_hot) | `loops` at each corner |
+| Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 64.9 deg (ff_hot) | `loops` at each corner |
+| Input Wilson phase margin, 50 uA range | 55 deg | 81.1 deg (ss_cold) | `loops` at each corner |
 | DAC Wilson phase margin | 55 deg | 57.9 deg (tt) | `loops` at each corner |
-| Wilson output change over +-50 mV, 5 uA / 50 uA / DAC | 0.3 % | 0.0011 / 0.0011 / 0.0040 % | signoff run, `mirrors` |
-| Range ratio error, 3 sigma of 30 samples, untrimmed | +-2 % | 1.21 % (tt) | signoff run, `mirrors` |
-| Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.297 % (ss_cold) | signoff run, `mirrors` |
+| Wilson output change over +-50 mV, 5 uA / 50 uA / DAC | 0.3 % | 0.0016 / 0.0020 / 0.0040 % (ss_cold) | `mirrors` at each corner |
+| Range ratio error, 3 sigma of 30 samples, untrimmed | +-2 % | 1.22 % (tt), 1.52 % (ss_cold), 0.99 % (ff_hot) | `mirrors --samples 30` at each corner |
+| Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.038 % (ff_hot) | `mirrors` at each corner |
 | SNDR, model, both ranges | 72 dB | not built yet | |
 | Model against transistors | 1 %FS | not built yet | |
 | Decimator bench, reset and flow | 0 | not built yet | |
@@ -63,15 +65,17 @@ Other recorded runs, outside the rows:
 
 | Figure | Result | Run |
 |---|---|---|
-| In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151 pA rms (mirror 126, DAC 83) | `make noise`, tt |
+| In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151 pA rms (mirror 126, DAC 83, input stage 2.3) | `make noise`, tt |
+| Range mirror HD2 and HD3, 2 kHz at -6 dBFS, 0.1 and 10 pF source, both ranges | -88.2 dBc and -96.0 dBc at worst (ff_hot, 5 uA, 10 pF) | `make tone` |
+| Input stage loop phase margin, 0.1 to 10 pF, both ranges | 67.3 deg (ff_hot) | `make loops` |
 | Loop delay tr, CLK to b | 39.2 ns (tt), 44.5 (ss_cold), 35.6 (ff_hot) | `make edges` |
 | Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 10 ps (tt) | `make edges` |
 | DAC1 charge lost per pulse | 0.60 fC (tt); 0.43 (ss_cold) and 0.69 (ff_hot) with the earlier 16 pF DAC loop capacitor | `make dacq` |
-| Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.76 V, 0.20 %FS (tt); 0.90 V, 0.68 %FS (ss_cold) | `make overload` |
-| S1 window at ss_cold, full scale | 1.06 to 1.58 V | `make mirrors` |
+| Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.73 V, 0.013 %FS (tt); 0.89 V, 0.34 %FS (ss_cold) | `make overload`, and the same bench at ss_cold |
+| S1 window at ss_cold, full scale | 1.07 to 1.58 V | `make mirrors` |
 
 The bitstream mean follows the input over the range (`signoff sim signoff/urbsigma.toml dc
---corner tt --at level=...`, 64-clock weighted window):
+--corner tt --at level=...`, 64-clock weighted window, first-cut range mirror):
 
 | Level (FS) | Mean, 5 uA range | Mean, 50 uA range | Error, worst range (%FS) | V2 swing (V) |
 |---|---|---|---|---|
@@ -83,18 +87,22 @@ The bitstream mean follows the input over the range (`signoff sim signoff/urbsig
 | 0.7 | 0.689 | 0.691 | 0.70 | 0.22 to 1.90 |
 | 0.8 | 0.802 | 0.809 | 1.06 | 0.03 to 1.60 |
 
-In the dc runs at tt, S1 stays within 13 mV of VCM (the peak at the DAC edges), and
-V1 stays between 0.89 and 1.51 V at 0.37 FS. Above 0.7 FS V2 reaches its rails, so
-the usable input range is to be set with the model.
+In the dc runs at tt, S1 stays within 13 mV of VCM (the peak at the DAC edges). With
+the first-cut mirror V1 stayed between 0.89 and 1.51 V at 0.37 FS. The input stage
+now passes the input from about 7 us after the supply ramp, before the DAC has
+settled, so the loop overloads after the RSTN release at 6 us and V1 still spans
+0.75 to 2.04 V in the window. Above 0.7 FS V2 reaches its rails, so the usable input
+range is to be set with the model.
 
-The 0.8 V aim for the IIN peak in overload is missed at ss_cold and stays open. The
+The 0.8 V aim for the IIN peak in overload is missed at ss_cold (VDDA + 0.89 V with
+the clamp now on the IIN pin) and stays open. The
 model, the decimator, the layout of the mirror array and three of the four planted
 faults are not built yet; `signoff/pending` lists them.
 
 ## Run times
 
 Measured on this 8-core machine. One `dc` run (one corner, one range) takes 35 s of
-wall time on one core. The whole CI run (`.ci/run` on a clean clone: the Tcl tests, then `signoff run`)
+wall time on one core, and one `tone` run (one corner, four cases) about 8 s. The whole CI run (`.ci/run` on a clean clone: the Tcl tests, then `signoff run`)
 took 2 min 40 s of wall time, against an aim of 30 minutes.
 
 ## Tools
