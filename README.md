@@ -45,8 +45,8 @@ given.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | DC error at 0.37 FS, typical | 1 %FS | 0.27 %FS (5 uA) | `dc`, tt |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.39 %FS (ss_cold, 50 uA); ff_hot not run | `dc`, tt and ss_cold |
-| Start-up at zero input from the wrong state | 2 %FS | 0.029 %FS (tt) | `dc` at level 0, tt and ss_cold; ff_hot not run |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.39 %FS (ss_cold, 50 uA) | `dc` at each corner |
+| Start-up at zero input from the wrong state | 2 %FS | 0.032 %FS (ff_hot) | `dc` at level 0, each corner |
 | VDDA current, typical | 0.3 mA | 0.222 mA | `dc`, tt |
 | OTA1 DC gain | 60 dB | 63.4 dB (ff_hot) | signoff run, `ota1` |
 | First integrator phase margin | 55 deg | 62.6 deg (ff_hot) | signoff run, `ota1` |
