@@ -2,7 +2,7 @@ CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit layout centroid picture signoff edges noise overload loops mirrors dacq crossings transfer clean
+.PHONY: all sim test unit layout centroid picture signoff edges noise overload loops mirrors dacq tone crossings transfer clean
 
 all: test
 
@@ -47,12 +47,12 @@ signoff: $(BUILT)
 test: unit centroid signoff
 
 # Records outside CI
-edges noise mirrors loops dacq: $(BUILT)
+edges noise mirrors loops dacq tone: $(BUILT)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
 
 # Shortest bench of each block at the crossings of process, supply, temperature and passives
 CROSSINGS := ss_cold_rc_typ ff_hot_low_vdd ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot
-CROSSING_BENCHES := ota1 ota2 loops mirrors edges dc
+CROSSING_BENCHES := ota1 ota2 loops mirrors tone edges dc
 
 crossings: $(BUILT)
 	mkdir -p build/crossings

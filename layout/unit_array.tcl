@@ -1,8 +1,8 @@
 # SIZES (um)
 set n_mirror_w 24     ;# half of the W=48 L=20 range mirror unit
 set n_mirror_l 20
-set n_cascode_w 10    ;# half of the W=20 L=1 range mirror cascode
-set n_cascode_l 1
+set n_cascode_w 2.4   ;# half of the W=4.8 L=2 range mirror cascode
+set n_cascode_l 2
 set p_mirror_w 48     ;# half of the W=96 L=20 DAC unit
 set p_mirror_l 20
 set p_cascode_w 10    ;# half of the W=20 L=1 DAC cascode

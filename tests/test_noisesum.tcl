@@ -17,14 +17,14 @@ test noise_figure_names {
 
 # GROUPS OF THE BENCH
 # The committed groups take the unit array's devices by model, so the extracted
-# names (x3, x17, x0) and the schematic names give the same sums. The range
-# switch with a negative total and the steering switch with a NaN total lie
-# outside the array.
+# names (x3, x17, x0) and the schematic names give the same sums. The input
+# stage adds 1.1e-19 A^2, so the total is 600 pA. The range switch with a
+# negative total and the steering switch with a NaN total are in no group.
 test noise_extracted_mirror {figure [run noisesum $cases/noise_extracted.txt bench/noise_groups.txt] in_mirror_pa} 300
 test noise_extracted_dac {figure [run noisesum $cases/noise_extracted.txt bench/noise_groups.txt] in_dac_pa} 400
 test noise_schematic_units_total {
     figure [run noisesum $cases/noise_schematic_units.txt bench/noise_groups.txt] in_total_pa
-} 500
+} 600
 
 # LINE ORDER
 test noise_line_order {

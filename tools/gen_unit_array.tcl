@@ -8,7 +8,7 @@ set pfet sky130_fd_pr__pfet_g5v0d10v5
 
 # HALF SIZES (um)
 set n_mirror {24 20}
-set n_cascode {10 1}
+set n_cascode {2.4 2}
 set p_mirror {48 20}
 set p_cascode {10 1}
 set p_bias {48 20}
@@ -32,7 +32,7 @@ puts ""
 puts "* OUTPUT UNIT"
 device xn10a g g vss vss $nfet $n_mirror "half of the 960 um^2 unit set by the range ratio at 3 sigma"
 device xn10b g g vss vss $nfet $n_mirror
-device xnc10a nout hc g vss $nfet $n_cascode "half of the small cascode that keeps C_H low"
+device xnc10a nout hc g vss $nfet $n_cascode "half of the cascode, the mirror W/L so that VGS4 follows VGS2 in shape"
 device xnc10b nout hc g vss $nfet $n_cascode
 puts ""
 puts "* LOW-RANGE UNIT"
