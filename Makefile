@@ -1,7 +1,7 @@
 CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all sim test unit signoff edges noise overload loops mirrors dacq clean
+.PHONY: all sim test unit signoff edges noise overload loops mirrors dacq wakeup clean
 
 all: test
 
@@ -23,7 +23,7 @@ signoff: build/gen/range_mirror.spice
 test: unit signoff
 
 # Records outside CI
-edges noise mirrors loops dacq: build/gen/range_mirror.spice
+edges noise mirrors loops dacq wakeup: build/gen/range_mirror.spice
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
 
 overload: build/gen/range_mirror.spice

@@ -4,11 +4,13 @@
 .param fullscale={5u*(1+9*range)}
 .param ramp=4u
 .param overload=0
-.param hold={1n+overload*20u}
-.param release=6u
-.param first={6.25u+overload*20u}
+.param release=12u
+.param hold={1n+overload*(release+18u-ramp)}
+.param first={release+0.25u+overload*20u}
 .param period=500n
 .param start_current={level*fullscale+overload*(2-level)*fullscale}
+.param sink=0
+.param sink_gate=1.252
 
 * SUPPLIES, RAMPED WITH RSTN LOW
 vdda vdda_pin 0 pwl(0 0 {ramp} {vdd})
@@ -30,10 +32,17 @@ isig 0 iin_src pwl(0 0 {ramp} {start_current} {ramp+hold} {start_current} {ramp+
 rsig iin_src 0 100meg
 csig iin_src 0 1p
 vinmeas iin_src iin 0
-iref iref_src 0 pwl(0 0 {ramp} 5u)
+iref iref_src 0 pwl(0 0 {ramp} {5u*(1-sink)})
 rref iref_src 0 100meg
 cref iref_src 0 1p
 vrefmeas iref iref_src 0
+
+* KIT SINK ON IREF
+* With sink=1 the Norton source is off and IREF is drawn by an nfet whose gate voltage gives 5 uA
+* at tt. The full scale then moves with the corner, and the measurement takes the pin current.
+vsinkgate sink_gate_src 0 pwl(0 0 {ramp} {sink*sink_gate})
+rsinkgate sink_gate_src sink_gate 10k
+xsink iref_src sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9 ; near its zero temperature point, 5 uA at tt, -15 % at ss_cold and +12 % at ff_hot
 
 * RUN SETTINGS FOR THE MEASUREMENT
 vrangeflag range_flag 0 {range}
@@ -53,7 +62,10 @@ cbs bs 0 20f
 * unless RSTN holds b = 0 through the ramp.
 .ic v(xdut.xcmp.hold)=1 v(xdut.xcmp.holdn)=0 v(xdut.xcmp.q)=1 v(xdut.xcmp.qn)=0 v(xdut.v2)=0
 
-.tran 2n {first+96*period+50n}
+* The step limit sits just under the 2 ns output step. With the loop quiet before the first clock,
+* steps of exactly 2 ns landed under an attosecond short of the clock breakpoint, and ngspice stopped with
+* "timestep too small".
+.tran 2n {first+96*period+50n} 0 1.999n
 
 .control
 save v(range_flag) v(vddd_flag) v(first_flag) v(iin) v(vdda) v(bs) v(clk) i(vinmeas) i(vrefmeas) i(vddameas) v(xdut.s1) v(xdut.s2) v(xdut.v1) v(xdut.v2) v(vcm)

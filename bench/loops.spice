@@ -6,6 +6,7 @@ vdda vdda 0 {vdd}
 vrange range 0 0
 vb b 0 {vdd}
 vbb bb 0 0
+vrstn rstn 0 {vdd}
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
@@ -24,7 +25,7 @@ cref iref 0 1p
 xrange iin mirror_gate s1 range vdda 0 range_mirror
 vprobe mirror_gate iin dc 0 ac 0
 iprobe 0 iin dc 0 ac 0
-xdac iref dac_gate s1 s2 vcm b bb ib vdda 0 dac
+xdac iref dac_gate s1 s2 vcm b bb ib rstn vdda 0 dac
 vprobed dac_gate iref dc 0 ac 0
 iprobed 0 iref dc 0 ac 0
 

@@ -6,6 +6,7 @@ vdda vdda 0 {vdd}
 vrange range 0 0
 vb b 0 0
 vbb bb 0 {vdd}
+vrstn rstn 0 {vdd}
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
@@ -22,7 +23,7 @@ cref iref_n 0 1p
 vref iref iref_n 0
 
 .include spice/mirror_array.spice
-xdut iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
 
 .control
 op

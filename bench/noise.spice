@@ -6,6 +6,7 @@ vdda vdda 0 {vdd}
 vrange range 0 0
 vb b 0 {vdd}
 vbb bb 0 0
+vrstn rstn 0 {vdd}
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
@@ -20,7 +21,7 @@ rref iref 0 100meg
 cref iref 0 1p
 
 .include spice/mirror_array.spice
-xdut iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
 
 * OUTPUT CURRENT AS A VOLTAGE
 * One volt for each ampere into S1, so that .noise integrates the output current in A^2.

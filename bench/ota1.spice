@@ -34,7 +34,7 @@ ciref irefnorton 0 1p
 vsenseiref iref irefnorton 0
 
 * MIRROR ARRAY AND BIAS
-xarray iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+xarray iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
 vsenseib ib ibbias 0
 xbias ibbias centre vbp vbpc vbnc vbn vddabias 0 bias
 vsensecentre s2 centre 0

@@ -32,7 +32,7 @@ riref iref 0 100meg
 ciref iref 0 1p
 
 * MIRROR ARRAY AND BIAS
-xarray iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+xarray iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
 vsenseib ib ibbias 0
 xbias ibbias centre vbp vbpc vbnc vbn vddabias 0 bias
 vsensecentre s2 centre 0

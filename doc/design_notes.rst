@@ -35,6 +35,50 @@ About 140 mV on each side at ss_cold is more than the 50 mV margin that we need.
 It can still be spent on overdrive when the unit sizes are frozen after the noise
 and mismatch runs at every corner.
 
+Wake-up and the IREF pin
+------------------------
+
+Every bias taps the DAC gate line, so the DAC Wilson sets how soon the modulator
+can run after power-up. The ``wakeup`` bench ramps VDDA and IREF from 0 V in 4 us
+with RSTN and CLK held low. It measures the wake-up time from the end of the ramp
+to the last moment at which any of these is outside its tolerance:
+
+- DAC1, read as the current that RSTN dumps into VCM, within 0.1 % of its final value
+- ib, vbp, vbpc, vbnc and vbn, each within 1 mV of its final value
+- the centring sink current, within 1 % of its final value
+
+Final values are the means over the last 2 us of the run, which ends 36 us after
+the ramp. The bench gives no
+figure if that window itself moves by more than a quarter of a tolerance.
+
+A kick in the DAC leaf shortens the wake-up. While RSTN is low, a sense pfet whose
+gate is on the input unit's drain (1/8 of a unit) is compared with a tap of the
+gate line (1/24 of a unit) through an nfet mirror. While the sense branch carries
+less than three times the tap current, a NOR of that comparison and RSTN turns on
+an nfet (W=0.42 L=1) that pulls IREF down. The kick stops 30 to 50 mV before the
+input unit's drain reaches balance, and the Wilson settles the rest by itself.
+With RSTN high both branches are open and the kick gate is held at VSS. The
+start-up devices then carry at most 46 pA each (ff_hot, operating point).
+
+The IREF pin sits at VDDA less the VSG of a unit and of the output cascode, so the
+cascodes were made short and wide (W=160 L=0.5). A 6 pF MIM from IREF to VSS
+restores the DAC loop margin that the stronger cascodes took.
+
+=========  ====================  ==================  ==================  ===================
+Corner     Wake-up, first cut    Wake-up now         IREF pin, first     DAC loop margin,
+           (us)                  (us)                cut / now (V)       first cut / now
+=========  ====================  ==================  ==================  ===================
+tt         10.3                  2.3                 0.94 / 1.18         57.9 / 59.5 deg
+ss_cold    13.2                  5.0                 0.35 / 0.55         58.1 / 58.9 deg
+ff_hot     7.5                   3.8                 1.63 / 1.93         58.6 / 60.6 deg
+=========  ====================  ==================  ==================  ===================
+
+A 1 us ramp gives 5.5, 5.8 and 3.8 us at tt, ss_cold and ff_hot. With IREF drawn
+by a kit nfet sink (W=4 L=8, gate at 1.252 V ramped with VDDA) the figures are 4.7,
+6.4 and 3.2 us, and 6.7 us at ss_cold with a 1 us ramp. We therefore hold RSTN low
+for 8 us after VDDA and IREF are valid, and every bench that ramps the supply
+releases RSTN 8 us after the end of the ramp.
+
 Failures and fixes
 ------------------
 
@@ -128,3 +172,71 @@ Integrator swing near the ends of the range
    of a second-order loop as its input nears the DAC levels, made worse by the
    one-sided NRZ DAC. It is not fixed yet. The model will set the usable input
    range and the state scaling.
+
+Wake-up slower than the RSTN release
+   In the dc run at 0.75 FS and tt, the IREF pin fell from 1.7 V to 0.94 V
+   between 4 and 13 us, and RSTN was released at 6 us, so V1 and V2 ran to their
+   rails for about 40 clocks. The 4 us supply ramp drags IREF up through the 24 pF
+   loop capacitor faster than IREF can pull it down. At the end of the ramp the
+   output cascode is cut off and the gate line is held by the displacement
+   current of the capacitor, so the capacitor recharges with half of IREF at about
+   0.1 V/us. The ``wakeup`` bench read 10.3, 13.2 and 7.5 us at tt, ss_cold and
+   ff_hot. The kick above brings this to 2.3, 5.0 and 3.8 us. The dc run at
+   0.75 FS now keeps V2 between 0.90 and 1.48 V at tt and reads 0.02 %FS.
+
+IREF pin too low for a kit sink
+   The pin sat at 0.35 V at ss_cold with W=20 L=1 cascodes. A kit nfet sink of
+   W=4 L=8 at 5 uA gives 4.28 uA at 0.7 V, 4.19 uA at 0.4 V and 3.53 uA at 0.2 V
+   at ss_cold, so it leaves saturation near that pin voltage. Cascodes of W=80
+   L=0.5 lifted the pin to 0.52 V and W=160 L=0.5 to 0.55 V (``wakeup`` bench,
+   iref_v). The short channel lowers the cascode VSG by its lower threshold as
+   well as by its weaker inversion.
+
+DAC loop margin lost to the stronger cascodes
+   With W=80 or W=160 cascodes, the DAC loop crossed over at 158 kHz instead of
+   140 kHz and the margin fell from 57.9 to 55.0 and 54.6 degrees at tt
+   (``loops`` bench). A larger loop capacitor helps little (30 pF gave 55.6
+   degrees). A 4 pF MIM from IREF to VSS gave 58.3 degrees, and 6 pF with the W=160
+   cascodes gives 58.9 degrees or more at every corner.
+
+Kick stopped by a reference from the bias block
+   The first kick compared the sense pfet with an nfet mirrored from ib. The
+   ratio of the two changed with the corner, and at ss_cold the kick stopped with
+   the input unit's drain 130 mV above balance, from where the Wilson took 3 us
+   more (6.5 us in all). The reference is now a tap of the gate line through a
+   matched nfet mirror, which gave 4.9 us.
+
+Balance point of the kick sense moves over the corners
+   With short cascodes at different drain voltages, the input unit's drain sits
+   21 mV below the gate line at ss_cold, 4 mV below at tt and 19 mV above at
+   ff_hot when the Wilson is balanced. A 2:1 sense ratio trips 30 mV above the gate
+   line at ff_hot, only 11 mV from balance, which mismatch could close while RSTN
+   is low. The 3:1 ratio leaves 29 mV (about 11 sigma). The price is the last 30 to
+   50 mV of the approach, which the Wilson settles by itself in 2 to 4 us.
+
+Proportional kick too slow to start
+   A kick current mirrored from the difference of the sense and reference currents
+   (gain 40 into a W=40 L=4 nfet) charged its own gate with about 0.1 uA, started
+   late and then ran to 40 uA. It gave 5.9 us at ss_cold. The NOR-driven kick
+   replaced it.
+
+Kick strength against supply surge
+   With the 2:1 sense, a W=0.42 L=8 kick (about 10 uA) left 5.9 us at ss_cold, and
+   W=1 L=1 gave 3.5 us but drove the gate line low enough that the biases drew
+   1.7 mA from VDDA for 0.5 us. With the 3:1 sense, W=0.42 L=1 gave 4.4 us with a
+   peak of 1.35 mA, and 0.90 mA once the IREF capacitor was in (``wakeup`` bench).
+
+Timestep too small before the first clock
+   After the release moved to 12 us, the dc runs at level 0 (tt in the 5 uA range,
+   ss_cold in the 50 uA range) stopped at 10.25 us with "timestep too small". With
+   the loop quiet under RSTN, ngspice took steps of exactly 2 ns, and the last
+   accepted point fell 0.65 as short of the first clock breakpoint. The dc bench
+   limits the step to 1.999 ns.
+
+DAC gain drift from the short cascodes
+   The cascodes now run at different drain voltages with more drain-induced
+   threshold shift, and the DAC gain moves by 0.040 % from -40 to 125 C at ss_cold
+   instead of 0.011 % (operating points of the DAC alone). The mirror-path drift
+   (``mirrors`` bench, drift_pct) rose from 0.297 % to 0.326 % at ss_cold, so the
+   0.3 % stretch figure is missed there. Most of that figure is the range mirror at
+   125 C. This is not fixed.

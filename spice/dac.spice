@@ -1,12 +1,12 @@
-.subckt dac iref cascode_gate s1 s2 vcm b bb ib vdda vss
+.subckt dac iref cascode_gate s1 s2 vcm b bb ib rstn vdda vss
 
 * WILSON, INPUT UNIT
 xmm0 shift gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 ad=48 as=48 pd=193 ps=193 $ 1900 um^2 for 0.3 % gain match, VSG fits S1 window at ss_cold
-xmc0 iref iref shift shift sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41 $ level shift, well on source
+xmc0 iref iref shift shift sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=80 as=80 pd=321 ps=321 $ short and wide for a low VSG, holds the IREF pin at 0.55 V at ss_cold
 
 * WILSON, OUTPUT UNIT
 xmm1 gate gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 ad=48 as=48 pd=193 ps=193 $ same unit as input
-xmc1 out cascode_gate gate gate sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41 $ small cascode keeps node capacitance low
+xmc1 out cascode_gate gate gate sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=80 as=80 pd=321 ps=321 $ same as the input cascode
 
 * DAC1 STEERING
 xs1 s1 bb out out sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 $ b=1 into S1, well on source avoids body effect
@@ -20,10 +20,32 @@ xd2 vcm bb out2 out2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 
 * BIAS TAP
 xtb ib gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 ad=48 as=48 pd=193 ps=193 $ one unit, 5 uA into the bias block
 
-* LOOP CAPACITOR
+* WAKE-UP KICK
+* While RSTN is low, the kick pulls IREF down whenever the input unit's drain sits well above the
+* gate line. That is the state after a fast supply ramp, with the output cascode cut off and the
+* loop capacitor charged by only half of IREF. The kick stops when the sense branch carries three
+* times the reference branch, some 30 to 50 mV before balance, since the balance itself moves by
+* +-20 mV over the corners with the drain voltages of the short cascodes.
+xwakesense sensed shift vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=6 as=6 pd=25 ps=25 $ 1/8 of a unit, its VSG is the input unit's VSD
+xwakesenseswitch sense rstn sensed vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, opens with RSTN high
+xwakeref refd gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ 1/24 of a unit, a third of the sense width sets the threshold
+xwakerefswitch ref rstn refd vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, opens with RSTN high
+xwakerefdiode ref ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 16 um^2 keeps the threshold mismatch near 2 mV
+xwakepull sense ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ same as its diode
+
+* kick gate, NOR of sense and RSTN
+xwakep1 kickp rstn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+xwakep2 kick sense kickp vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+xwaken1 kick sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+xwaken2 kick rstn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+xwakekick iref kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ peaks of 20 to 40 uA keep VDDA under 1 mA during the kick
+
+* LOOP CAPACITORS
 xcf iref gate sky130_fd_pr__cap_mim_m3_1 w=110 l=110 $ about 0.9 of the gate line, makes the Wilson loop nearly single-pole
+xcpin iref vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, lowers the crossover that the stronger cascodes raised
 
 * WIRE LOAD ESTIMATE, UNTIL DRAWN
 cwire_gate gate vss 50f
+cwire_shift shift vss 20f
 
 .ends dac

@@ -1,7 +1,7 @@
 .subckt urbsigma vdda vddd vss iin iref vcm clk rstn range bs
 
 * MIRRORS AND DAC
-xarray iin iref s1 s2 vcm range b bb ib vdda vss mirror_array
+xarray iin iref s1 s2 vcm range b bb ib rstn vdda vss mirror_array
 
 * BIAS
 xbias ib s2 vbp vbpc vbnc vbn vdda vss bias

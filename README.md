@@ -26,10 +26,10 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 | VDDD | supply | 1.6 to 1.95 V | level-shifter output supply |
 | VSS | ground | | common ground |
 | IIN | input | analog | sensed current sunk by the IP, 0 to 5 uA (RANGE low) or 0 to 50 uA (RANGE high); sits near 2.0 V; clamped to VDDA by a p-diode; source capacitance 0.1 to 10 pF |
-| IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias |
+| IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias; sits at 0.55 V (ss_cold), 1.18 V (tt) and 1.93 V (ff_hot), where a kit nfet sink stays in saturation |
 | VCM | input | analog | summing-node bias, 1.30 V; decoupled on chip (10 pF), takes the dumped DAC current |
 | CLK | input | VDDA logic | 2 MHz; the rising edge samples V2 |
-| RSTN | input | VDDA logic | low forces b = 0 and shorts C1 and C2; hold low through power-up |
+| RSTN | input | VDDA logic | low forces b = 0 and shorts C1 and C2; hold low through power-up and for 8 us after VDDA and IREF are valid |
 | RANGE | input | VDDA logic, static | low 5 uA, high 50 uA full scale |
 | BS | output | VDDD logic | 1 while the DAC feeds S1; changes about 40 ns after a rising CLK edge; sample it on the falling edge |
 
