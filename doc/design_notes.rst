@@ -48,36 +48,41 @@ to the last moment at which any of these is outside its tolerance:
 - the centring sink current, within 1 % of its final value
 
 Final values are the means over the last 2 us of the run, which ends 36 us after
-the ramp. The bench gives no
-figure if that window itself moves by more than a quarter of a tolerance.
+the ramp. The bench gives no figure if that window itself moves by more than a
+quarter of a tolerance.
 
 A kick in the DAC leaf shortens the wake-up. While RSTN is low, a sense pfet whose
 gate is on the input unit's drain (1/8 of a unit) is compared with a tap of the
 gate line (1/24 of a unit) through an nfet mirror. While the sense branch carries
 less than three times the tap current, a NOR of that comparison and RSTN turns on
-an nfet (W=0.42 L=1) that pulls IREF down. The kick stops 30 to 50 mV before the
+an nfet (W=0.42 L=1) that pulls IREF down. The kick stops 35 to 45 mV before the
 input unit's drain reaches balance, and the Wilson settles the rest by itself.
 With RSTN high both branches are open and the kick gate is held at VSS. The
 start-up devices then carry at most 46 pA each (ff_hot, operating point).
 
-The IREF pin sits at VDDA less the VSG of a unit and of the output cascode, so the
-cascodes were made short and wide (W=160 L=0.5). A 6 pF MIM from IREF to VSS
-restores the DAC loop margin that the stronger cascodes took.
+The IREF pin sits at VDDA less the VSG of a unit and of the output cascode. Wide
+cascodes (W=160 L=1) lift it by about 100 mV, and a 6 pF MIM from IREF to VSS
+restores the DAC loop margin that their higher transconductance took.
 
-=========  ====================  ==================  ==================  ===================
-Corner     Wake-up, first cut    Wake-up now         IREF pin, first     DAC loop margin,
-           (us)                  (us)                cut / now (V)       first cut / now
-=========  ====================  ==================  ==================  ===================
-tt         10.3                  2.3                 0.94 / 1.18         57.9 / 59.5 deg
-ss_cold    13.2                  5.0                 0.35 / 0.55         58.1 / 58.9 deg
-ff_hot     7.5                   3.8                 1.63 / 1.93         58.6 / 60.6 deg
-=========  ====================  ==================  ==================  ===================
+=========  ===================  ==================  ==================  ===================
+Corner     Wake-up, first cut   Wake-up now         IREF pin, first     DAC loop margin,
+           (us)                 (us)                cut / now (V)       first cut / now
+=========  ===================  ==================  ==================  ===================
+tt         10.3                 3.4                 0.94 / 1.06         57.9 / 58.7 deg
+ss_cold    13.2                 4.6                 0.35 / 0.45         58.1 / 57.9 deg
+ff_hot     7.5                  3.5                 1.63 / 1.77         58.6 / 60.0 deg
+=========  ===================  ==================  ==================  ===================
 
-A 1 us ramp gives 5.5, 5.8 and 3.8 us at tt, ss_cold and ff_hot. With IREF drawn
-by a kit nfet sink (W=4 L=8, gate at 1.252 V ramped with VDDA) the figures are 4.7,
-6.4 and 3.2 us, and 6.7 us at ss_cold with a 1 us ramp. We therefore hold RSTN low
-for 8 us after VDDA and IREF are valid, and every bench that ramps the supply
-releases RSTN 8 us after the end of the ramp.
+A 1 us ramp gives 5.4, 5.4 and 4.4 us at tt, ss_cold and ff_hot. With IREF drawn
+by a kit nfet sink (W=4 L=8, gate at 1.252 V ramped with VDDA) the figures are 4.4,
+5.9 and 2.8 us, and 6.2 us at ss_cold with a 1 us ramp. The VDDA current peaks at
+0.85, 0.90 and 0.54 mA during the kick. We therefore hold RSTN low for 8 us after
+VDDA and IREF are valid, and every bench that ramps the supply releases RSTN 8 us
+after the end of the ramp.
+
+The pin stays below 0.5 V at ss_cold, so we show the kit sink instead. At ss_cold
+the sink draws 4.24 uA at a pin voltage of 0.47 V, within 0.5 % of its current at
+0.55 V, and the dc bench holds its error with it (``dc`` with ``sink=1``).
 
 Failures and fixes
 ------------------
@@ -167,11 +172,13 @@ Trapezoidal ringing in the charge bench
    about 0.03 fC.
 
 Integrator swing near the ends of the range
-   At 0.7 FS and above, V2 reaches the rails in the dc runs at tt (0.03 V at
-   0.8 FS) and the 64-clock error grows to 0.7 to 1.1 %FS. This is the overload
-   of a second-order loop as its input nears the DAC levels, made worse by the
-   one-sided NRZ DAC. It is not fixed yet. The model will set the usable input
-   range and the state scaling.
+   At 0.7 FS and above, V2 reached the rails in the dc runs at tt (0.03 V at
+   0.8 FS) and the 64-clock error grew to 0.7 to 1.1 %FS. This was the slow
+   wake-up of the DAC (next note), not an overload of the loop. With RSTN released
+   after the wake-up, V2 stays between 0.85 and 1.50 V from 0.7 to 0.8 FS and the
+   error is 0.10 %FS or less. At 0.1 FS in the 5 uA range the loop's own start
+   from reset still rails V2 for about 15 us (0.80 %FS). The model will set the
+   usable input range and the state scaling.
 
 Wake-up slower than the RSTN release
    In the dc run at 0.75 FS and tt, the IREF pin fell from 1.7 V to 0.94 V
@@ -181,23 +188,34 @@ Wake-up slower than the RSTN release
    output cascode is cut off and the gate line is held by the displacement
    current of the capacitor, so the capacitor recharges with half of IREF at about
    0.1 V/us. The ``wakeup`` bench read 10.3, 13.2 and 7.5 us at tt, ss_cold and
-   ff_hot. The kick above brings this to 2.3, 5.0 and 3.8 us. The dc run at
-   0.75 FS now keeps V2 between 0.90 and 1.48 V at tt and reads 0.02 %FS.
+   ff_hot. The IREF capacitor alone gave 6.8, 10.5 and 3.4 us (with the L=0.5
+   cascodes of the time), and the kick brings the time to 3.4, 4.6 and 3.5 us. With
+   the release at 12 us, the dc run at 0.75 FS keeps V2 between 0.85 and 1.50 V at
+   tt and reads 0.10 %FS or less in both ranges.
 
 IREF pin too low for a kit sink
    The pin sat at 0.35 V at ss_cold with W=20 L=1 cascodes. A kit nfet sink of
    W=4 L=8 at 5 uA gives 4.28 uA at 0.7 V, 4.19 uA at 0.4 V and 3.53 uA at 0.2 V
    at ss_cold, so it leaves saturation near that pin voltage. Cascodes of W=80
    L=0.5 lifted the pin to 0.52 V and W=160 L=0.5 to 0.55 V (``wakeup`` bench,
-   iref_v). The short channel lowers the cascode VSG by its lower threshold as
-   well as by its weaker inversion.
+   iref_v), helped by the lower threshold of the short channel. Those short
+   cascodes were dropped again (next note), and W=160 L=1 gives 0.45 V.
+
+Short cascodes made the DAC charge depend on the pattern
+   With L=0.5 cascodes the charge lost per DAC1 pulse differed by 0.23 fC between
+   the 0101 and 0011 patterns at tt, against 0.065 fC in the first cut (``dacq``
+   bench). The spread was the same for W=40, 80 and 160, and 0.17 fC for W=320
+   L=0.8, so it follows the channel length. The output cascode of a short channel
+   lets the DAC current follow the S1 voltage at each transition, and the slow
+   Wilson loop carries that error into the next clocks. With W=160 L=1 the spread is
+   0.054 fC.
 
 DAC loop margin lost to the stronger cascodes
-   With W=80 or W=160 cascodes, the DAC loop crossed over at 158 kHz instead of
-   140 kHz and the margin fell from 57.9 to 55.0 and 54.6 degrees at tt
+   With W=80 or W=160 L=0.5 cascodes, the DAC loop crossed over at 158 kHz instead
+   of 140 kHz and the margin fell from 57.9 to 55.0 and 54.6 degrees at tt
    (``loops`` bench). A larger loop capacitor helps little (30 pF gave 55.6
-   degrees). A 4 pF MIM from IREF to VSS gave 58.3 degrees, and 6 pF with the W=160
-   cascodes gives 58.9 degrees or more at every corner.
+   degrees). A 4 pF MIM from IREF to VSS gave 58.3 degrees. With the W=160 L=1
+   cascodes and 6 pF, the margin is 57.9 degrees or more at every corner.
 
 Kick stopped by a reference from the bias block
    The first kick compared the sense pfet with an nfet mirrored from ib. The
@@ -207,12 +225,12 @@ Kick stopped by a reference from the bias block
    matched nfet mirror, which gave 4.9 us.
 
 Balance point of the kick sense moves over the corners
-   With short cascodes at different drain voltages, the input unit's drain sits
-   21 mV below the gate line at ss_cold, 4 mV below at tt and 19 mV above at
-   ff_hot when the Wilson is balanced. A 2:1 sense ratio trips 30 mV above the gate
-   line at ff_hot, only 11 mV from balance, which mismatch could close while RSTN
-   is low. The 3:1 ratio leaves 29 mV (about 11 sigma). The price is the last 30 to
-   50 mV of the approach, which the Wilson settles by itself in 2 to 4 us.
+   With L=0.5 cascodes at different drain voltages, the input unit's drain sat
+   21 mV below the gate line at ss_cold, 4 mV below at tt and 19 mV above at ff_hot
+   when the Wilson was balanced. A 2:1 sense ratio trips 30 mV above the gate line
+   at ff_hot, only 11 mV from that balance, which mismatch could close while RSTN
+   is low. The 3:1 ratio left 29 mV (about 11 sigma). With the L=1 cascodes the
+   balance moves only from -6 to +4 mV, and the 3:1 ratio is kept.
 
 Proportional kick too slow to start
    A kick current mirrored from the difference of the sense and reference currents
@@ -234,9 +252,7 @@ Timestep too small before the first clock
    limits the step to 1.999 ns.
 
 DAC gain drift from the short cascodes
-   The cascodes now run at different drain voltages with more drain-induced
-   threshold shift, and the DAC gain moves by 0.040 % from -40 to 125 C at ss_cold
-   instead of 0.011 % (operating points of the DAC alone). The mirror-path drift
-   (``mirrors`` bench, drift_pct) rose from 0.297 % to 0.326 % at ss_cold, so the
-   0.3 % stretch figure is missed there. Most of that figure is the range mirror at
-   125 C. This is not fixed.
+   With L=0.5 cascodes the DAC gain moved by 0.040 % from -40 to 125 C at ss_cold
+   instead of 0.011 % (operating points of the DAC alone), and the mirror-path
+   drift (``mirrors`` bench, drift_pct) rose from 0.297 % to 0.326 % at ss_cold,
+   over the 0.3 % stretch figure. With W=160 L=1 the DAC gain moves by 0.010 %.

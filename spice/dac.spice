@@ -2,11 +2,11 @@
 
 * WILSON, INPUT UNIT
 xmm0 shift gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 ad=48 as=48 pd=193 ps=193 $ 1900 um^2 for 0.3 % gain match, VSG fits S1 window at ss_cold
-xmc0 iref iref shift shift sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=80 as=80 pd=321 ps=321 $ short and wide for a low VSG, holds the IREF pin at 0.55 V at ss_cold
+xmc0 iref iref shift shift sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 ad=80 as=80 pd=321 ps=321 $ wide for a low VSG to lift the IREF pin, L=1 keeps the DAC output resistance high while it switches
 
 * WILSON, OUTPUT UNIT
 xmm1 gate gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 ad=48 as=48 pd=193 ps=193 $ same unit as input
-xmc1 out cascode_gate gate gate sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=80 as=80 pd=321 ps=321 $ same as the input cascode
+xmc1 out cascode_gate gate gate sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 ad=80 as=80 pd=321 ps=321 $ same as the input cascode
 
 * DAC1 STEERING
 xs1 s1 bb out out sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 $ b=1 into S1, well on source avoids body effect
@@ -24,8 +24,7 @@ xtb ib gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 ad=48 as=48 pd=193 
 * While RSTN is low, the kick pulls IREF down whenever the input unit's drain sits well above the
 * gate line. That is the state after a fast supply ramp, with the output cascode cut off and the
 * loop capacitor charged by only half of IREF. The kick stops when the sense branch carries three
-* times the reference branch, some 30 to 50 mV before balance, since the balance itself moves by
-* +-20 mV over the corners with the drain voltages of the short cascodes.
+* times the reference branch, some 35 to 45 mV before balance, and the Wilson settles the rest.
 xwakesense sensed shift vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=6 as=6 pd=25 ps=25 $ 1/8 of a unit, its VSG is the input unit's VSD
 xwakesenseswitch sense rstn sensed vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, opens with RSTN high
 xwakeref refd gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ 1/24 of a unit, a third of the sense width sets the threshold
