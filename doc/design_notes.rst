@@ -58,7 +58,10 @@ less than three times the tap current, a NOR of that comparison and RSTN turns o
 an nfet (W=0.42 L=1) that pulls IREF down. The kick stops 35 to 45 mV before the
 input unit's drain reaches balance, and the Wilson settles the rest by itself.
 With RSTN high both branches are open and the kick gate is held at VSS. The
-start-up devices then carry at most 46 pA each (ff_hot, operating point).
+start-up devices then carry at most 46 pA each (ff_hot, operating point). With
+the devices removed, rout_dac_pct and the DAC current at the operating point are
+unchanged to six digits, and dac_phase_margin is 0.10 to 0.15 degrees lower,
+which is the share of their gate capacitance.
 
 The IREF pin sits at VDDA less the VSG of a unit and of the output cascode. Wide
 cascodes (W=160 L=1) lift it by about 100 mV, and a 6 pF MIM from IREF to VSS

@@ -89,3 +89,15 @@ Figures name the run that made them. "signoff run" is the whole
      - State the source capacitance range in the pin table and hold the rows at both ends
      - ``loops`` bench sweeps 0.1, 0.5, 1 and 10 pF, and pm_low_deg is the worst of them
      - Stability held from 0.1 to 10 pF at every corner (57.8 degrees worst). Distortion at both ends needs the model and is pending.
+   * - W1
+     - Wake-up slower than the RSTN release: at 0.75 FS and tt the DAC was still settling when RSTN rose at 6 us, and V1 and V2 ran to their rails for about 40 clocks
+     - serious
+     - A kick that pulls IREF down while RSTN is low and the input unit's drain sits above the gate line, 6 pF from IREF to VSS, and RSTN released 8 us after VDDA and IREF are valid
+     - ``wakeup`` bench at every corner (wake_us); ``dc`` at 0.75 FS at tt and ss_cold
+     - Met: 3.4, 4.6 and 3.5 us at tt, ss_cold and ff_hot, 6.2 us at worst with a kit sink and a 1 us ramp. At 0.75 FS the loop regulates from its first clock (0.10 %FS or less).
+   * - W2
+     - IREF pin too low for a real sink: 0.35 V at ss_cold
+     - moderate
+     - Cascodes of W=160 L=1 lift the pin to 0.45 V at ss_cold; the dc bench can draw IREF through a kit nfet sink (``sink=1``)
+     - ``wakeup`` bench (iref_v); ``dc`` at ss_cold with ``sink=1``
+     - Pin 0.45, 1.06 and 1.77 V at ss_cold, tt and ff_hot, below the 0.5 V aim at ss_cold. With the kit sink at ss_cold the pin sits at 0.47 V, the sink is within 0.5 % of its saturated current, and the dc error at 0.37 FS is 0.041 and 0.032 %FS.

@@ -37,26 +37,24 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 
 All figures below are from the schematic netlists (no layout is drawn yet), with
 estimated junction areas and wire loads. "signoff run" is the whole
-`signoff run signoff/urbsigma.toml` at tt, ss_cold and ff_hot. "signoff sim" marks
-figures taken since the DAC wake-up kick went in, from `signoff sim` of that bench
-at each corner, before the whole run was repeated. Worst values over the corners
-and both ranges are given.
+`signoff run signoff/urbsigma.toml` at tt, ss_cold and ff_hot. Worst values over
+the corners and both ranges are given.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error at 0.37 FS, typical | 1 %FS | 0.049 %FS (50 uA) | signoff sim, `dc` |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.095 %FS (ff_hot, 50 uA) | signoff sim, `dc` |
-| Start-up at zero input from the wrong state | 2 %FS | 0.007 %FS | signoff sim, `dc` at level 0 |
-| VDDA current, typical | 0.3 mA | 0.221 mA | signoff sim, `dc` |
+| DC error at 0.37 FS, typical | 1 %FS | 0.049 %FS (50 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.095 %FS (ff_hot, 50 uA) | signoff run, `dc` |
+| Start-up at zero input from the wrong state | 2 %FS | 0.007 %FS | signoff run, `dc` at level 0 |
+| VDDA current, typical | 0.3 mA | 0.221 mA | signoff run, `dc` |
 | OTA1 DC gain | 60 dB | 63.4 dB (ff_hot) | signoff run, `ota1` |
-| First integrator phase margin | 55 deg | 62.6 deg (ff_hot) | signoff run, `ota1` |
+| First integrator phase margin | 55 deg | 63.6 deg (ff_hot) | signoff run, `ota1` |
 | Second integrator phase margin | 55 deg | 66.1 deg (ff_hot) | signoff run, `ota2` |
 | Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 57.8 deg | `loops` at each corner |
 | Input Wilson phase margin, 50 uA range | 55 deg | 63.9 deg (ff_hot) | `loops` at each corner |
-| DAC Wilson phase margin | 55 deg | 57.9 deg (ss_cold) | `loops` at each corner |
-| Wilson output change over +-50 mV, 5 uA / 50 uA / DAC | 0.3 % | 0.0011 / 0.0011 / 0.0026 % | signoff sim, `mirrors` |
-| Range ratio error, 3 sigma of 30 samples, untrimmed | +-2 % | 1.21 % (tt), not repeated since the DAC change | signoff run, `mirrors` |
-| Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.296 % (ss_cold) | signoff sim, `mirrors` |
+| DAC Wilson phase margin | 55 deg | 57.9 deg (ss_cold) | signoff run, `loops` |
+| Wilson output change over +-50 mV, 5 uA / 50 uA / DAC | 0.3 % | 0.0011 / 0.0011 / 0.0026 % | signoff run, `mirrors` |
+| Range ratio error, 3 sigma of 30 samples at each corner, untrimmed | +-2 % | 1.61 % (ff_hot) | signoff run, `mirrors` |
+| Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.296 % (ss_cold) | signoff run, `mirrors` |
 | SNDR, model, both ranges | 72 dB | not built yet | |
 | Model against transistors | 1 %FS | not built yet | |
 | Decimator bench, reset and flow | 0 | not built yet | |
@@ -105,7 +103,9 @@ faults are not built yet; `signoff/pending` lists them.
 
 Measured on this 8-core machine. One `dc` run (one corner, one range) takes about
 32 s of wall time on one core, and one `wakeup` run 13 s. The whole CI run (`.ci/run` on a clean clone: the Tcl tests, then `signoff run`)
-took 2 min 40 s of wall time, against an aim of 30 minutes.
+took 2 min 40 s of wall time before the release moved to 12 us, against an aim of
+30 minutes. With the later release, `signoff run -j 2` on two cores took 15 min 10 s
+(rows 549 s, fault 362 s). The full-core CI time is not measured again.
 
 ## Tools
 
