@@ -6,6 +6,7 @@ vdda vdda 0 {vdd}
 vrange range 0 0
 vb b 0 {vdd}
 vbb bb 0 0
+vrstn rstn 0 {vdd}
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
@@ -31,7 +32,7 @@ xrange iin iin h gate gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 swit
 vprobe mirror_gate h dc 0 ac 0
 iprobe 0 h dc 0 ac 0
 
-xdac iref dac_line dac_out dac_out2 s1 s2 vcm b bb vdda 0 dac
+xdac iref dac_line dac_input dac_out dac_out2 s1 s2 vcm b bb rstn vdda 0 dac
 vprobed dac_gate iref dc 0 ac 0
 iprobed 0 iref dc 0 ac 0
 

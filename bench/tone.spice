@@ -10,6 +10,7 @@ vdda vdda 0 {vdd}
 vrange range 0 {range*vdd}
 vb b 0 0
 vbb bb 0 {vdd}
+vrstn rstn 0 {vdd}
 vcm vcm 0 {vcm}
 vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
@@ -27,7 +28,7 @@ vref iref iref_n 0
 
 * MIRROR ARRAY, DAC DUMPED INTO VCM, AND ITS BIAS
 .include spice/mirror_array.spice
-xdut iin iref s1 s2 vcm range b bb ib vdda 0 mirror_array
+xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
 xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
 
 * Harmonics of a few tens of pA need Gear and a tight tolerance, since trapezoidal

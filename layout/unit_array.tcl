@@ -5,7 +5,7 @@ set n_cascode_w 2.4   ;# half of the W=4.8 L=2 range mirror cascode
 set n_cascode_l 2
 set p_mirror_w 48     ;# half of the W=96 L=20 DAC unit
 set p_mirror_l 20
-set p_cascode_w 10    ;# half of the W=20 L=1 DAC cascode
+set p_cascode_w 80    ;# half of the W=160 L=1 DAC cascode
 set p_cascode_l 1
 set p_bias_w 48       ;# half of the W=96 bias tap
 set p_dac2_w 4        ;# half of the W=8 DAC2 tap

@@ -10,7 +10,7 @@ set pfet sky130_fd_pr__pfet_g5v0d10v5
 set n_mirror {24 20}
 set n_cascode {2.4 2}
 set p_mirror {48 20}
-set p_cascode {10 1}
+set p_cascode {80 1}
 set p_bias {48 20}
 set p_dac2 {4 20}
 
@@ -62,13 +62,13 @@ puts ""
 puts "* DAC INPUT UNIT"
 device xp0a pm0 pg vdda vdda $pfet $p_mirror "half of the 1900 um^2 unit, VSG fits the S1 window at ss_cold"
 device xp0b pm0 pg vdda vdda $pfet $p_mirror
-device xpc0a iref iref pm0 pm0 $pfet $p_cascode "level shift, well on its source"
+device xpc0a iref iref pm0 pm0 $pfet $p_cascode "half of the wide level shift that lifts the IREF pin, well on its source"
 device xpc0b iref iref pm0 pm0 $pfet $p_cascode
 puts ""
 puts "* DAC OUTPUT UNIT"
 device xp1a pg pg vdda vdda $pfet $p_mirror "same unit as the input"
 device xp1b pg pg vdda vdda $pfet $p_mirror
-device xpc1a pout pc pg pg $pfet $p_cascode "small cascode keeps the gate line capacitance low"
+device xpc1a pout pc pg pg $pfet $p_cascode "same as the input cascode"
 device xpc1b pout pc pg pg $pfet $p_cascode
 puts ""
 puts "* GATE-LINE TAPS"

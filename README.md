@@ -29,7 +29,7 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 | IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias |
 | VCM | input | analog | summing-node bias, 1.30 V; decoupled on chip (10 pF), takes the dumped DAC current |
 | CLK | input | VDDA logic | 2 MHz; the rising edge samples V2 |
-| RSTN | input | VDDA logic | low forces b = 0 and shorts C1 and C2; hold low through power-up |
+| RSTN | input | VDDA logic | low forces b = 0 and shorts C1 and C2; hold low through power-up and for 8 us after VDDA and IREF are valid |
 | RANGE | input | VDDA logic, static | low 5 uA, high 50 uA full scale |
 | BS | output | VDDD logic | 1 while the DAC feeds S1; changes about 40 ns after a rising CLK edge; sample it on the falling edge |
 
@@ -49,7 +49,7 @@ given.
 | Start-up at zero input from the wrong state | 2 %FS | 0.032 %FS (ff_hot) | `dc` at level 0, each corner |
 | VDDA current, typical | 0.3 mA | 0.222 mA | `dc`, tt |
 | OTA1 DC gain | 60 dB | 63.4 dB (ff_hot) | signoff run, `ota1` |
-| First integrator phase margin | 55 deg | 62.6 deg (ff_hot) | signoff run, `ota1` |
+| First integrator phase margin | 55 deg | 63.6 deg (ff_hot) | signoff run, `ota1` |
 | Second integrator phase margin | 55 deg | 66.1 deg (ff_hot) | signoff run, `ota2` |
 | Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 64.9 deg (ff_hot) | `loops` at each corner |
 | Input Wilson phase margin, 50 uA range | 55 deg | 81.1 deg (ss_cold) | `loops` at each corner |
@@ -80,12 +80,13 @@ The bitstream mean follows the input over the range (`signoff sim signoff/urbsig
 | Level (FS) | Mean, 5 uA range | Mean, 50 uA range | Error, worst range (%FS) | V2 swing (V) |
 |---|---|---|---|---|
 | 0 | 0 | 0 | 0.007 | railed high, b = 0 |
-| 0.1 | 0.094 | 0.095 | 0.48 | 1.13 to 2.04 |
-| 0.25 | 0.244 | 0.255 | 0.56 | 0.87 to 1.86 |
-| 0.37 | 0.366 | 0.369 | 0.04 | 1.09 to 1.61 |
-| 0.6 | 0.597 | 0.600 | 0.19 | 0.98 to 1.59 |
-| 0.7 | 0.689 | 0.691 | 0.70 | 0.22 to 1.90 |
-| 0.8 | 0.802 | 0.809 | 1.06 | 0.03 to 1.60 |
+| 0.1 | 0.104 | 0.102 | 0.80 | 1.05 to 3.34 |
+| 0.25 | 0.246 | 0.248 | 0.10 | 1.10 to 1.75 |
+| 0.37 | 0.366 | 0.369 | 0.05 | 1.08 to 1.64 |
+| 0.6 | 0.595 | 0.597 | 0.17 | 0.96 to 1.58 |
+| 0.7 | 0.694 | 0.698 | 0.03 | 0.92 to 1.50 |
+| 0.75 | 0.744 | 0.749 | 0.10 | 0.85 to 1.50 |
+| 0.8 | 0.794 | 0.797 | 0.06 | 0.94 to 1.49 |
 
 In the dc runs at tt, S1 stays within 13 mV of VCM (the peak at the DAC edges). With
 the first-cut mirror V1 stayed between 0.89 and 1.51 V at 0.37 FS. The input stage
