@@ -83,7 +83,7 @@ Figures name the run that made them. "signoff run" is the whole
      - moderate
      - Measure the charge per transition on the transistors and give it to the model
      - ``dacq`` bench: charge into S1 for the patterns 1111, 0101, 0011 and 0000
-     - Measured (``dacq`` bench, Gear, reltol 1e-5): each pulse loses 0.60 fC at tt, equal for 0101 and 0011 within 0.1 fC. The ss_cold (0.43 fC) and ff_hot (0.69 fC) runs were made with the earlier 16 pF DAC loop capacitor and are not yet repeated with 24 pF. Scaled from the case, HD2 is about -82 dBc at worst. The model must still take this charge, which is pending.
+     - Measured with the present DAC (``dacq`` bench, Gear, reltol 1e-5): each pulse loses 0.60 fC at tt, 0.31 fC at ss_cold and 0.83 fC at ff_hot, and 0101 and 0011 differ by 0.059, 0.105 and 0.044 fC. The model must still take this charge, which is pending.
    * - S2
      - Low-range distortion and stability depend on the IIN source capacitance, which has no stated limits
      - moderate
@@ -114,3 +114,27 @@ Figures name the run that made them. "signoff run" is the whole
      - Regulated common gate holds IIN still; cascode W/L equal to the mirror device; Cf of accumulation pfet and MIM sized at the charge null in each range
      - ``tone`` bench, both ranges, 0.1 and 10 pF, every corner
      - HD2 at or under -88.2 dBc and HD3 at or under -96.0 dBc at every corner (``tone``). No locked row holds the figure yet.
+   * - W5
+     - Noise groups named schematic instances, which extraction renumbers
+     - moderate
+     - The groups take every device of the drawn cell ``xunits`` by its device model
+     - ``noise`` bench on the extracted cell at every corner; test cases noise_extracted and noise_schematic_units of the Tcl suite
+     - Done. 151.3, 151.3 and 152.8 pA in all at tt, ss_cold and ff_hot (mirror 126.3, 129.8, 123.3 pA; DAC 83.3, 77.7, 90.3 pA), an estimate from .noise on the extracted cell
+   * - W6
+     - No check sees the common-centroid placement
+     - moderate
+     - ``tools/centroid.tcl`` reads the unit placement from the drawn cell and fails beyond 0.5 um, with its own tests; the layout fault moves the output unit's halves to the row end
+     - ``make centroid`` in CI; fault output_unit_at_row_end in signoff/unit_array.toml
+     - Done. Spread 0 um for the N and the P units; the fault is caught (``signoff run signoff/unit_array.toml``)
+   * - W7
+     - The decimator's clock has no pin
+     - moderate
+     - CLKD through a second level shifter
+     - ``edges`` bench, BS-to-CLKD skew
+     - Not built yet. It belongs with the decimator, which is not built.
+   * - W8
+     - Loop margins thin before drawing
+     - low
+     - Recheck both Wilson margins with the extracted cell
+     - ``loops`` bench on the extracted cell at every corner, rows mirror_phase_margin_low, mirror_phase_margin_high and dac_phase_margin
+     - Met on the extracted cell (signoff run): 64.8, 81.0 and 57.9 degrees at worst
