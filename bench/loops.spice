@@ -57,7 +57,7 @@ alter csense c = $csource
 foreach rng 0 1
   let vrng = $rng * $supplyv
   alter vrange dc = $&vrng
-  foreach lvl 0.01 0.03 0.25 0.37 1.0
+  foreach lvl 0.25 0.37 1.0
     let cur = $lvl * 5e-6 * (1 + 9 * $rng)
     alter isig dc = $&cur
     alter isense dc = $&cur

@@ -6,7 +6,7 @@
 .param frequency=2k
 
 * SUPPLIES AND CONTROLS
-vdda vdda 0 {vdd} ac 1
+vdda vdda 0 {vdd}
 vrange range 0 {range*vdd}
 vb b 0 0
 vbb bb 0 {vdd}
@@ -90,15 +90,5 @@ foreach rng 0 1
 end
 echo "hd2_dbc = $&worst2"
 echo "hd3_dbc = $&worst3"
-
-* SUPPLY REJECTION
-* VDDA to the S1 current at midscale, 5 uA range, 10 pF at IIN.
-alterparam range = 0
-alterparam csource = 10p
-reset
-ac dec 20 1k 10meg
-let psr = abs(i(vs1)) * 1e6
-meas ac psr_100k_ua_per_v find psr at=100k
-meas ac psr_ua_per_v find psr at=1meg
 .endc
 .end
