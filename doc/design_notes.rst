@@ -67,8 +67,7 @@ the rest:
 
 HD2 and HD3 in dBc per case (``tone``):
 
-==========  =======  ===========  ===========  ===========  ====
-
+==========  =======  ===========  ===========  ===========  ===========
 Attempt     Corner   5 uA, 0.1p   5 uA, 10p    50 uA, 0.1p  50 uA, 10p
 ==========  =======  ===========  ===========  ===========  ===========
 first cut   tt       -61.6/-72.6  -51.9/-63.3  -66.8/-81.3  -70.8/-87.4
@@ -110,7 +109,7 @@ ff_hot      64.9             83.1             67.3
 
 The input stage adds 1.8 uA from VDDA (three 0.6 uA branches off the bias line)
 and 2.3 pA to the in-band noise estimate (``noise``, tt, mirror still 126 pA).
-=======
+
 Wake-up and the IREF pin
 ------------------------
 
@@ -162,6 +161,80 @@ after the end of the ramp.
 The pin stays below 0.5 V at ss_cold, so we show the kit sink instead. At ss_cold
 the sink draws 4.24 uA at a pin voltage of 0.47 V, within 0.5 % of its current at
 0.55 V, and the dc bench holds its error with it (``dc`` with ``sink=1``).
+
+Crossings
+---------
+
+``crossings/crossings.toml`` includes the sign-off configuration and adds six
+corners: ss at -40 C and 3.0 V with typical passives (ss_cold_rc_typ); ff at
+125 C and 3.0 V (ff_hot_low_vdd); ss with low res and cap at -40 C and 125 C
+(ss_rc_low_cold, ss_rc_low_hot); ff at 3.6 V with high res and cap at -40 C and
+125 C (ff_rc_high_cold, ff_rc_high_hot). ``make crossings`` runs the shortest
+bench of each block there with ``signoff sim``, outside CI.
+
+A first pass on the first-cut netlists met every row at all six crossings except
+startup at ss_rc_low_cold (2.28 %FS), which was the slow DAC wake-up (finding
+W1). The table holds the runs on the present netlists. Some benches were not run
+at every crossing, and those cells say so.
+
+===============  ============  ========  =======  =======  =========  ==============  ==================
+Crossing         OTA1 gain,    OTA2 PM   Wake-up  tr (ns)  Mirror     Loops, 5 uA /   dc error, worst of
+                 PM (dB, deg)  (deg)     (us)              HD2 (dBc)  50 uA / DAC     0, 0.25, 0.37 and
+                                                                      (deg)           0.75 FS (%FS)
+===============  ============  ========  =======  =======  =========  ==============  ==================
+ss_cold_rc_typ   64.8, 67.9    68.4      4.0      35.6     -84.1      69.9/80.6/57.6  not run
+ff_hot_low_vdd   63.9, 66.2    68.1      3.1      35.2     not run    not run         0.229
+ss_rc_low_cold   64.2, 66.2    66.8      3.4      27.8     not run    not run         0.120
+ss_rc_low_hot    62.8, 66.0    67.3      3.2      33.8     not run    not run         not run
+ff_rc_high_cold  66.4, 66.8    68.1      2.2      48.4     not run    not run         not run
+ff_rc_high_hot   64.3, 67.4    69.2      4.7      58.3     -71.9      not run         not run
+===============  ============  ========  =======  =======  =========  ==============  ==================
+
+OTA, wake-up and tr figures are from ``signoff sim crossings/crossings.toml`` with
+the present DAC and the input stage, the rest with the final netlists (extracted
+unit array). At the two dc crossings that were run the loop regulates from its
+first clock, V2 stays between 0.62 and 1.89 V, and startup reads 0.026 %FS. The
+cells marked "not run" were left out for lack of machine time, and mirrors was
+not run at any crossing on the present netlists (the first pass on the first cut
+met its rows at all six, with a systematic ratio error of 0.55 % at the hot
+crossings that finding W3 then mended).
+
+* The loop delay tr spans 27.8 to 58.3 ns against 35 to 45 ns at the sign-off
+  corners, because R and C of the delay and the trip point no longer move against
+  each other. The loop and the decimator's falling-edge sample tolerate it, and
+  the pin table states the range. It stands in ``signoff/pending``
+  (loop-delay-crossings) until the model has shown the loop at 58 ns.
+* HD2 of the range mirror reads -71.9 dBc in the 50 uA range at ff_rc_high_hot,
+  over the -80 dBc budget (finding I1, pending input-hd2-crossings).
+
+Review of the input stage
+-------------------------
+
+The input stage and the charge null were reviewed against the specification
+alone, with simulations of the netlists as they stood. Each finding is in the
+review table with its status. Two were mended here:
+
+* The switch that joins the nine switched units to H had its n-well on VDDA, so
+  body effect shut it at light load (gain 6.15, 3.15, 1.92 and 1.19 at 0.002,
+  0.005, 0.01 and 0.02 FS, 50 uA range, ff_hot). Its n-well is now on H. HD2
+  stays at or under -86 dBc at every corner and the nominal ratio error at
+  ff_hot is 0.037 % (``tone`` and ``mirrors``).
+* The review ran ``tone`` at crossings of passives against process, which a
+  crossings configuration now holds (``make crossings``).
+
+The other findings stay open in ``signoff/pending`` with their figures: the
+charge null of the 50 uA range mixes MIM and gate oxide and reads -71.4 dBc at
+ff, 125 C, 3.6 V with high capacitors; the input loop has 17 degrees of margin at
+0.01 FS with 10 pF; and the drive capacitor returned to VDDA couples VDDA into the
+output with 37 uA/V at 1 MHz.
+
+A fourth attempt built every loop capacitor from nfets, filtered the input
+stage's bias and let the amplifier's tail follow the input current. It held HD2
+at -92.4 dBc (tt) and -94.7 dBc (ss, -40 C, 3.0 V, typical passives), and cut
+the supply coupling to 0.33 uA/V at 1 MHz (0.45 at the same crossing). It was
+taken back, because the OTA cascode bias lines (vbpc, vbnc) then settled to 1 mV
+only 11.9 us after the ramp at ss_cold (``wakeup``), beyond the 8 us for which
+RSTN is held. The cause is not found yet, and the rows were not run again on it.
 
 Failures and fixes
 ------------------
@@ -251,34 +324,6 @@ Trapezoidal ringing in the charge bench
    about 0.03 fC.
 
 Integrator swing near the ends of the range
-Item                                     Result (``signoff run signoff/unit_array.toml``)
-=======================================  =======================================
-Cell size                                293.8 um x 177.5 um, 52 163 um^2
-DRC, Magic and KLayout                   no violation
-LVS                                      66 devices and 20 ports match
-Wiring capacitance                       2404 fF in all, of which 1252 fF is the
-                                         P row well to the substrate; g 86 fF,
-                                         h 26 fF, nout 10 fF, pg 196 fF
-Centroid spread, N and P units           0 um
-Wilson output over +-50 mV (extracted)   0.00040 % (tt) to 0.00081 % (ss_cold)
-=======================================  =======================================
-
-In the extracted bench at ff_hot the output carries 0.18 % less than the input,
-because the nine off units' cascodes hang on H and draw about 4.5 nA from it.
-This is the leakage of finding W3, seen here on the drawn cell.
-
-The extracted netlist is flat. Its devices are renumbered ``X0`` to ``X65``, so
-the drawn names (``n10a``, ``nc10a``, ``p0a``) do not survive extraction, while
-the nets keep their labels (``m0`` to ``m9`` and ``pm0`` are labelled on their
-tracks).
-
-Magic exits without an error status
-   A Tcl error in the layout script stops Magic, but Magic still exits with
-   status 0, so a broken script looked like a finished build. ``make layout``
-   now starts from an empty ``build/layout``, keeps Magic's log and fails when the
-   log holds an error or no GDS was written (checked with a script that raises an
-   error and with a unit size that makes two straps meet).
-=======
    At 0.7 FS and above, V2 reached the rails in the dc runs at tt (0.03 V at
    0.8 FS) and the 64-clock error grew to 0.7 to 1.1 %FS. This was the slow
    wake-up of the DAC (next note), not an overload of the loop. With RSTN released
@@ -286,7 +331,6 @@ Magic exits without an error status
    error is 0.10 %FS or less. At 0.1 FS in the 5 uA range the loop's own start
    from reset still rails V2 for about 15 us (0.80 %FS). The model will set the
    usable input range and the state scaling.
-
 
 Range ratio leakage at ff_hot
    At ff_hot the nominal range ratio was off by 0.54 % and the 30-sample ratio
@@ -444,4 +488,42 @@ the DAC input and output units, lie more than 0.5 um apart. The layout fault
 ``output_unit_at_row_end`` puts both halves of the output unit at the end of the
 bottom row. DRC and LVS still pass, and the centroid check catches it.
 
-=======================================  ================================
+The cell was first drawn with the first-cut sizes and then followed the range
+mirror and the DAC (N cascode W=4.8 L=2, P cascode W=160 L=1). The output cascodes
+(N unit 10 and the DAC output unit) have gate ports of their own, ``hc`` and
+``pc``, which the mirror array ties to H and IREF, so that the ``loops`` bench can
+break each Wilson loop at that gate. ``pm0``, the DAC input unit's drain, is a port
+for the wake-up kick. The schematic ``spice/unit_array.spice`` is typed out by
+``tools/gen_unit_array.tcl``, and LVS holds it to the drawing.
+
+=======================================  =======================================
+Item                                     Result (``signoff run signoff/unit_array.toml``)
+=======================================  =======================================
+Cell size                                293.9 um x 234.3 um, 68 853 um^2
+DRC, Magic and KLayout                   no violation
+LVS                                      66 devices and 23 ports match
+Wiring capacitance                       2693 fF in all; vss 2142 fF and vdda
+                                         1474 fF (n-wells to the substrate),
+                                         pg 339 fF, pm0 165 fF, hs 98 fF, g 80 fF
+Centroid spread, N and P units           0 um
+Wilson output over +-50 mV (extracted)   0.0008 % (tt) to 0.0012 % (ss_cold)
+=======================================  =======================================
+
+In ``signoff/urbsigma.toml`` the cell has its layout and ``parasitics = "c"``, so
+every bench of the modulator simulates the extracted cell, and the estimated wire
+loads of the gate lines are gone from the range mirror and the DAC. The extracted
+netlist is flat. Its devices are renumbered ``X0`` to ``X65``, so the drawn names
+(``n10a``, ``nc10a``, ``p0a``) do not survive extraction, while the nets keep
+their labels. The noise groups therefore take every device of ``xunits`` by its
+model (finding W5), with test cases of both name forms.
+
+With the extracted cell, HD2 of the range mirror moved by at most 1 dB against the
+schematic (``tone``, -87.4 dBc at ff_hot, 5 uA, 10 pF), and the loop margins stay
+at 64.8 (5 uA), 81.0 (50 uA) and 57.9 degrees (DAC) at worst (finding W8).
+
+Magic exits without an error status
+   A Tcl error in the layout script stops Magic, but Magic still exits with
+   status 0, so a broken script looked like a finished build. ``make layout``
+   now starts from an empty ``build/layout``, keeps Magic's log and fails when the
+   log holds an error or no GDS was written (checked with a script that raises an
+   error and with a unit size that makes two straps meet).

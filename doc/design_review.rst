@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work against the specification, working
 concrete cases by hand. A second reading of the plan added two cases (S1 and S2),
-and the review of the first circuit added W3 and W4 for the range mirror.
+the review of the first circuit added W1 to W8, and a review of the range
+mirror's input stage, given only the specification and the change, added I1 to I6.
 This table keeps each finding, the test or run that covers it, and where it stands.
 Figures name the run that made them. "signoff run" is the whole
-``signoff run signoff/urbsigma.toml`` on the schematic netlists.
+``signoff run signoff/urbsigma.toml`` with the extracted unit array and the other
+blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +115,7 @@ Figures name the run that made them. "signoff run" is the whole
      - serious
      - Regulated common gate holds IIN still; cascode W/L equal to the mirror device; Cf of accumulation pfet and MIM sized at the charge null in each range
      - ``tone`` bench, both ranges, 0.1 and 10 pF, every corner
-     - HD2 at or under -88.2 dBc and HD3 at or under -96.0 dBc at every corner (``tone``). No locked row holds the figure yet.
+     - Met at the corners: HD2 -86.1 dBc at worst (ff_hot, 5 uA, 10 pF) with the extracted cell (``tone``), held by the project's row mirror_hd2 at every corner. Open at the crossings of passives against process (I1).
    * - W5
      - Noise groups named schematic instances, which extraction renumbers
      - moderate
@@ -138,3 +140,39 @@ Figures name the run that made them. "signoff run" is the whole
      - Recheck both Wilson margins with the extracted cell
      - ``loops`` bench on the extracted cell at every corner, rows mirror_phase_margin_low, mirror_phase_margin_high and dac_phase_margin
      - Met on the extracted cell (signoff run): 64.8, 81.0 and 57.9 degrees at worst
+   * - I1
+     - The 50 uA charge null mixes MIM and gate oxide, which process does not hold together
+     - serious
+     - A null of nfet capacitance alone (tried, then taken back because it slowed the OTA cascode bias lines to 11.9 us at ss_cold)
+     - ``tone`` at the crossings (``make crossings``)
+     - Open: -71.9 dBc in the 50 uA range at ff, 125 C, 3.6 V with high res and cap (``make crossings``, extracted cell), -78.1 at ss, -40 C, 3.0 V with low res and cap (review run). Pending input-hd2-crossings.
+   * - I2
+     - Body effect shuts the switch to the nine switched units at light load (1 %FS at 0.002 to 0.01 FS, ff_hot)
+     - moderate
+     - n-well of the switch on H
+     - ``mirrors`` and ``tone`` at every corner
+     - Done: nominal ratio error 0.037 % at ff_hot, HD2 -86.1 dBc at worst
+   * - I3
+     - Input loop at light load: 17.4 degrees at 0.01 FS with 10 pF; 5 uA Wilson 53.5 degrees at ss_cold, 0.01 FS
+     - moderate
+     - Keep the input loop's second pole above crossover down to 0.01 FS; add 0.01 and 0.03 FS to ``loops``
+     - ``loops`` at 0.01 and 0.03 FS
+     - Open (pending input-loop-light-load). The loops bench still covers 0.25 to 1 FS.
+   * - I4
+     - Drive capacitor returned to VDDA couples VDDA into the output: 37 uA/V at 1 MHz against 0.064 uA/V for the first cut
+     - moderate
+     - Return the drive capacitor to VSS or make it a Miller capacitor, with another start-up path
+     - an ac supply case in ``tone``
+     - Open (pending input-supply-coupling)
+   * - I5
+     - A step from 0 to 0.37 FS with 10 pF waits until IIN reaches 3.28 V, then peaks at 16.2 uA for 0.4 us
+     - low
+     - None now; to be stated in the datasheet
+     - review run
+     - Recorded here
+   * - I6
+     - IIN sits at 2.68 to 2.86 V, 0.145 V below VDDA at ss_cold, so the 100 MOhm source model takes 28.6 nA
+     - low
+     - State the IIN compliance in the pin table
+     - README pin table
+     - Done: the pin table states 2.69 to 2.85 V
