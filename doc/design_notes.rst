@@ -519,7 +519,7 @@ model (finding W5), with test cases of both name forms.
 
 With the extracted cell, HD2 of the range mirror moved by at most 1 dB against the
 schematic (``tone``, -87.4 dBc at ff_hot, 5 uA, 10 pF), and the loop margins stay
-at 64.8 (5 uA), 81.0 (50 uA) and 57.9 degrees (DAC) at worst (finding W8).
+at 64.9 (5 uA), 81.0 (50 uA) and 57.9 degrees (DAC) at worst (finding W8).
 
 Magic exits without an error status
    A Tcl error in the layout script stops Magic, but Magic still exits with

@@ -139,7 +139,7 @@ blocks as schematics.
      - low
      - Recheck both Wilson margins with the extracted cell
      - ``loops`` bench on the extracted cell at every corner, rows mirror_phase_margin_low, mirror_phase_margin_high and dac_phase_margin
-     - Met on the extracted cell (signoff run): 64.8, 81.0 and 57.9 degrees at worst
+     - Met on the extracted cell (signoff run): 64.9, 81.0 and 57.9 degrees at worst
    * - I1
      - The 50 uA charge null mixes MIM and gate oxide, which process does not hold together
      - serious

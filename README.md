@@ -20,106 +20,128 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 
 ## Pins
 
+
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
 | VDDD | supply | 1.6 to 1.95 V | level-shifter output supply |
 | VSS | ground | | common ground |
-| IIN | input | analog | sensed current sunk by the IP, 0 to 5 uA (RANGE low) or 0 to 50 uA (RANGE high); held at about 2.7 V (2.69 V ff_hot to 2.85 V ss_cold) by a regulated common gate; clamped to VDDA by a p-diode; source capacitance 0.1 to 10 pF |
-| IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias |
+| IIN | input | analog | sensed current sunk by the IP, 0 to 5 uA (RANGE low) or 0 to 50 uA (RANGE high); held at about 2.7 V (2.69 V ff_hot to 2.85 V ss_cold) by a regulated common gate, so the source needs that much compliance; clamped to VDDA by a p-diode; source capacitance 0.1 to 10 pF |
+| IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias; sits at 0.45 V (ss_cold), 1.06 V (tt) and 1.77 V (ff_hot), where a kit nfet sink of W=4 L=8 holds its current within 0.5 % |
 | VCM | input | analog | summing-node bias, 1.30 V; decoupled on chip (10 pF), takes the dumped DAC current |
 | CLK | input | VDDA logic | 2 MHz; the rising edge samples V2 |
-| RSTN | input | VDDA logic | low forces b = 0 and shorts C1 and C2; hold low through power-up and for 8 us after VDDA and IREF are valid |
+| RSTN | input | VDDA logic | low forces b = 0, shorts C1 and C2 and enables the DAC wake-up kick; hold low through power-up and for 8 us after VDDA and IREF are valid (wake-up 4.6 us at worst) |
 | RANGE | input | VDDA logic, static | low 5 uA, high 50 uA full scale |
-| BS | output | VDDD logic | 1 while the DAC feeds S1; changes about 40 ns after a rising CLK edge; sample it on the falling edge |
+| BS | output | VDDD logic | 1 while the DAC feeds S1; changes tr after a rising CLK edge (35 to 45 ns at the corners, 28 to 58 ns at the crossings); sample it on the falling edge |
 
 ## Results
 
-All figures below are from the schematic netlists (no layout is drawn yet), with
-estimated junction areas and wire loads. "signoff run" is the whole
-`signoff run signoff/urbsigma.toml` at tt, ss_cold and ff_hot, made before the
-range mirror got its input stage; rows that name a bench and its corners were run
-with the current range mirror. Worst values over the corners and both ranges are
-given.
+Every figure below comes from the whole modulator or the named block as transistors.
+The matched units of the range mirror and the DAC are the drawn `unit_array`,
+extracted (capacitance only) and simulated in place of its schematic; the other
+blocks are schematics with estimated junction areas and wire loads. "signoff run"
+is `signoff run signoff/urbsigma.toml` from the CI run recorded under Run times, at
+tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error at 0.37 FS, typical | 1 %FS | 0.27 %FS (5 uA) | `dc`, tt |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.39 %FS (ss_cold, 50 uA) | `dc` at each corner |
-| Start-up at zero input from the wrong state | 2 %FS | 0.032 %FS (ff_hot) | `dc` at level 0, each corner |
-| VDDA current, typical | 0.3 mA | 0.222 mA | `dc`, tt |
+| DC error at 0.37 FS, typical | 1 %FS | 0.194 %FS (tt, 5 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.194 %FS (tt, 5 uA) | signoff run, `dc` |
+| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.124 %FS (ss_cold, 0.75 FS, 50 uA) | signoff run, `dc` |
+| Start-up at zero input from the wrong state | 2 %FS | 0.0316 %FS (ff_hot, 5 uA) | signoff run, `dc` at level 0 |
+| VDDA current, typical | 0.3 mA | 0.223 mA (tt, 5 uA) | signoff run, `dc` |
+| Wake-up time (project) | 10 us | 4.65 us (ss_cold) | signoff run, `wakeup` |
 | OTA1 DC gain | 60 dB | 63.4 dB (ff_hot) | signoff run, `ota1` |
-| First integrator phase margin | 55 deg | 63.6 deg (ff_hot) | signoff run, `ota1` |
+| First integrator phase margin | 55 deg | 63.9 deg (ff_hot) | signoff run, `ota1` |
 | Second integrator phase margin | 55 deg | 66.1 deg (ff_hot) | signoff run, `ota2` |
-| Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 64.9 deg (ff_hot) | `loops` at each corner |
-| Input Wilson phase margin, 50 uA range | 55 deg | 81.1 deg (ss_cold) | `loops` at each corner |
-| DAC Wilson phase margin | 55 deg | 57.9 deg (tt) | `loops` at each corner |
-| Wilson output change over +-50 mV, 5 uA / 50 uA / DAC | 0.3 % | 0.0016 / 0.0020 / 0.0040 % (ss_cold) | `mirrors` at each corner |
-| Range ratio error, 3 sigma of 30 samples, untrimmed | +-2 % | 1.22 % (tt), 1.52 % (ss_cold), 0.99 % (ff_hot) | `mirrors --samples 30` at each corner |
-| Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.038 % (ff_hot) | `mirrors` at each corner |
+| Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 64.9 deg (ff_hot) | signoff run, `loops` |
+| Input Wilson phase margin, 50 uA range | 55 deg | 81 deg (ss_cold) | signoff run, `loops` |
+| DAC Wilson phase margin | 55 deg | 57.9 deg (ss_cold) | signoff run, `loops` |
+| Wilson output change over +-50 mV, 5 uA range | 0.3 % | 0.00221 % (ss_cold) | signoff run, `mirrors` |
+| Wilson output change over +-50 mV, 50 uA range | 0.3 % | 0.0022 % (ss_cold) | signoff run, `mirrors` |
+| Wilson output change over +-50 mV, DAC | 0.3 % | 0.0026 % (ss_cold) | signoff run, `mirrors` |
+| Range ratio error, 3 sigma of 30 samples at each corner, untrimmed | +-2 % | 1.52 % (ss_cold); 30 samples at each corner | signoff run, `mirrors` |
+| Range mirror HD2, 2 kHz at -6 dBFS, both ranges, 0.1 and 10 pF (project) | -80 dBc | -86.1 dBc (ff_hot) | signoff run, `tone` |
+| Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.0219 % (ff_hot) | signoff run, `mirrors` |
 | SNDR, model, both ranges | 72 dB | not built yet | |
 | Model against transistors | 1 %FS | not built yet | |
 | Decimator bench, reset and flow | 0 | not built yet | |
+
+The rows marked "project" are the project's own, held in signoff/urbsigma.toml
+beside the locked ones.
 
 Other recorded runs, outside the rows:
 
 | Figure | Result | Run |
 |---|---|---|
-| In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151 pA rms (mirror 126, DAC 83, input stage 2.3) | `make noise`, tt |
-| Range mirror HD2 and HD3, 2 kHz at -6 dBFS, 0.1 and 10 pF source, both ranges | -88.2 dBc and -96.0 dBc at worst (ff_hot, 5 uA, 10 pF) | `make tone` |
-| Input stage loop phase margin, 0.1 to 10 pF, both ranges | 67.3 deg (ff_hot) | `make loops` |
+| In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151.3 pA (tt), 151.3 (ss_cold), 152.8 (ff_hot); mirror 126.3 / 129.8 / 123.3, DAC 83.3 / 77.7 / 90.3, input stage 2.3 / 2.1 / 2.6 | `make noise` |
+| DAC1 charge lost per pulse, and the 0101 against 0011 spread | 0.60 / 0.059 fC (tt), 0.31 / 0.105 (ss_cold), 0.83 / 0.044 (ff_hot) | `make dacq` |
+| Wake-up time, VDDA and IREF valid to DAC1 within 0.1 % and every bias settled | 2.9 us (tt), 4.6 (ss_cold), 3.5 (ff_hot) | `make wakeup` |
 | Loop delay tr, CLK to b | 39.2 ns (tt), 44.5 (ss_cold), 35.6 (ff_hot) | `make edges` |
 | Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 10 ps (tt) | `make edges` |
-| DAC1 charge lost per pulse | 0.60 fC (tt); 0.43 (ss_cold) and 0.69 (ff_hot) with the earlier 16 pF DAC loop capacitor | `make dacq` |
 | Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.73 V, 0.013 %FS (tt); 0.89 V, 0.34 %FS (ss_cold) | `make overload`, and the same bench at ss_cold |
 | S1 window at ss_cold, full scale | 1.07 to 1.58 V | `make mirrors` |
 
-The bitstream mean follows the input over the range (`signoff sim signoff/urbsigma.toml dc
---corner tt --at level=...`, 64-clock weighted window, first-cut range mirror):
+A dc run at 0.75 FS at ss_cold (5 uA range, plotted) regulates from its first
+clock: S1 stays within 6.5 mV and S2 within 13 mV of VCM, V1 between 1.16 and
+1.62 V and V2 between 1.07 and 1.47 V, and every bias line is flat from about 7 us.
+
+The bitstream mean follows the input over the range (`make transfer`: the dc bench
+at tt, 32 settling clocks after the RSTN release, then the 64-clock weighted mean;
+0.25, 0.37 and 0.75 FS are in the signoff run):
 
 | Level (FS) | Mean, 5 uA range | Mean, 50 uA range | Error, worst range (%FS) | V2 swing (V) |
 |---|---|---|---|---|
-| 0 | 0 | 0 | 0.007 | railed high, b = 0 |
-| 0.1 | 0.104 | 0.102 | 0.80 | 1.05 to 3.34 |
-| 0.25 | 0.246 | 0.248 | 0.10 | 1.10 to 1.75 |
-| 0.37 | 0.366 | 0.369 | 0.05 | 1.08 to 1.64 |
-| 0.6 | 0.595 | 0.597 | 0.17 | 0.96 to 1.58 |
-| 0.7 | 0.694 | 0.698 | 0.03 | 0.92 to 1.50 |
-| 0.75 | 0.744 | 0.749 | 0.10 | 0.85 to 1.50 |
-| 0.8 | 0.794 | 0.797 | 0.06 | 0.94 to 1.49 |
+| 0.05 | 0.044 | 0.006 | 4.37 | 1.22 to 3.34 |
+| 0.1 | 0.096 | 0.105 | 0.59 | 1.14 to 2.68 |
+| 0.15 | 0.146 | 0.148 | 0.17 | 1.14 to 1.70 |
+| 0.2 | 0.196 | 0.200 | 0.20 | 1.14 to 1.72 |
+| 0.3 | 0.294 | 0.299 | 0.04 | 1.09 to 1.65 |
+| 0.4 | 0.394 | 0.400 | 0.10 | 1.06 to 1.63 |
+| 0.5 | 0.494 | 0.499 | 0.09 | 1.03 to 1.60 |
+| 0.6 | 0.594 | 0.598 | 0.06 | 1.03 to 1.54 |
+| 0.7 | 0.695 | 0.698 | 0.21 | 0.91 to 1.51 |
+| 0.8 | 0.791 | 0.796 | 0.21 | 0.92 to 1.50 |
+| 0.9 | 0.890 | 0.898 | 0.24 | 0.90 to 1.46 |
+| 0.95 | 0.942 | 0.950 | 0.24 | 0.42 to 1.46 |
 
-In the dc runs at tt, S1 stays within 13 mV of VCM (the peak at the DAC edges). With
-the first-cut mirror V1 stayed between 0.89 and 1.51 V at 0.37 FS. The input stage
-now passes the input from about 7 us after the supply ramp, before the DAC has
-settled, so the loop overloads after the RSTN release at 6 us and V1 still spans
-0.75 to 2.04 V in the window. Above 0.7 FS V2 reaches its rails, so the usable input
-range is to be set with the model.
+From 0.15 to 0.95 FS the error stays at 0.24 %FS or less. Below 0.15 FS the loop
+has not left its reset state within the 32 settling clocks (V2 at its rail), so
+the usable input range is still open and waits for the model (0.45, 0.55, 0.65 and
+0.85 FS were run too and lie within 0.18 %FS).
 
-The 0.8 V aim for the IIN peak in overload is missed at ss_cold (VDDA + 0.89 V with
-the clamp now on the IIN pin) and stays open. The
-model, the decimator and two of the four planted faults are not built yet, and the
-drawn unit array is not yet placed in the mirror array; `signoff/pending` lists them.
+Open items stand in `signoff/pending`, which CI prints: the model, the decimator
+and two of the four planted faults are not built yet, the IIN peak in overload
+misses its 0.8 V aim at ss_cold, and the review of the input stage left four cases
+open (distortion at the crossings of passives against process, light-load
+stability, supply coupling, and the loop delay at the crossings).
 
 ## Unit array layout
 
 The matched units of the range mirror and the DAC are drawn as one cell,
 `unit_array`, in a common-centroid pattern (doc/unit_array.png, and the design
 notes). `signoff run signoff/unit_array.toml` signs it off on its own, with the
-Wilson output row on the extracted netlist at every corner.
+Wilson output row on the extracted netlist at every corner, and
+`signoff/urbsigma.toml` simulates its extracted netlist in every bench.
 
 | Figure | Limit | Result |
 |---|---|---|
-| DRC (Magic and KLayout), LVS | clean, match | no violation; 66 devices and 20 ports match |
-| Cell size | | 293.8 um x 177.5 um, 52 163 um^2 |
-| Wilson output change over +-50 mV, output against low-range unit at 2.5 uA, extracted | 0.3 % | 0.00081 % (ss_cold) |
-| Centroid spread of the output, low-range and mean input units | 0.5 um | 0 um |
+| DRC (Magic and KLayout), LVS | clean, match | no violation; 66 devices and 23 ports match |
+| Cell size | | 293.9 um x 234.3 um, 68 853 um^2 |
+| Wiring capacitance | | 2693 fF, of which vss 2142 fF and vdda 1474 fF (n-wells); pg 339 fF, pm0 165 fF, hs 98 fF, g 80 fF |
+| Wilson output change over +-50 mV, output against low-range unit at 2.5 uA, extracted | 0.3 % | 0.0012 % (ss_cold) |
+| Centroid spread of the output, low-range and mean input units, and of the DAC units | 0.5 um | 0 um |
 | Layout fault (output unit's halves at the row end) | caught | caught by `make centroid` |
 
 ## Run times
 
-Measured on this 8-core machine. One `dc` run (one corner, one range) takes 35 s of
-wall time on one core, and one `tone` run (one corner, four cases) about 8 s. The whole CI run (`.ci/run` on a clean clone: the Tcl tests, then `signoff run`)
-took 2 min 40 s of wall time, against an aim of 30 minutes.
+Measured on this 8-core machine. One `dc` run (one corner, one range) takes about
+35 s of wall time on one core, one `tone` run (one corner, four cases) about 8 s and
+one `wakeup` run 13 s. The whole CI run (`.ci/run` on a clean clone with an empty HOME: the Tcl tests,
+the centroid check, then `signoff run` on both configurations) took 31 min 49 s of
+wall time, against an aim of 30 minutes, while other simulations shared the
+machine. Of that, the modulator's rows took 1327 s and its planted fault 572 s
+(the 30-sample ratio at three corners, run again with the fault).
 
 ## Tools
 
@@ -134,7 +156,9 @@ the other tools used, and KLayout's Python module draws the layout picture.
 | `make sim` | the whole modulator at typical with a DC input of 0.37 FS, both ranges; prints the bitstream mean and its error |
 | `make test` | the Tcl tests, the centroid check, then `signoff run` on signoff/urbsigma.toml and signoff/unit_array.toml |
 | `make overload` | 2 FS for 20 us, then 0.37 FS (5 uA range, tt) |
-| `make edges`, `make noise`, `make loops`, `make mirrors`, `make dacq` | one bench at tt, ss_cold and ff_hot |
+| `make edges`, `make noise`, `make loops`, `make mirrors`, `make dacq`, `make tone`, `make wakeup` | one bench at tt, ss_cold and ff_hot |
+| `make crossings` | the shortest bench of each block at six crossings of process, supply, temperature and passives (crossings/crossings.toml, outside CI) |
+| `make transfer` | the dc bench at typical from 0.05 to 0.95 FS, both ranges |
 | `make layout` | draws the unit array in Magic into build/layout (about 0.5 s) |
 | `make centroid` | the layout, then the common-centroid check of its placement |
 | `make picture` | the layout, then doc/unit_array.png through KLayout |
@@ -145,10 +169,11 @@ the other tools used, and KLayout's Python module draws the layout picture.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file; `range_mirror.spice` is typed out by `tools/gen_range_mirror.tcl` |
+| spice/ | one subcircuit a file; `range_mirror.spice` and `unit_array.spice` are typed out by `tools/gen_range_mirror.tcl` and `tools/gen_unit_array.tcl` |
 | bench/ | ngspice testbenches |
 | layout/ | the Magic script of the unit array and its picture script |
-| tools/ | measurement scripts in Tcl, the netlist generator and the centroid check |
+| tools/ | measurement scripts in Tcl, the netlist generators and the centroid check |
 | tests/ | Tcl tests (`tests/run.tcl`), their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | doc/ | design notes and the design review table |
