@@ -54,8 +54,9 @@ vfirstflag first_flag 0 {first}
 .include spice/integrator1.spice
 .include spice/integrator2.spice
 .include spice/urbsigma.spice
-xdut vdda vddd 0 iin iref vcm clk rstn range bs urbsigma
+xdut vdda vddd 0 iin iref vcm clk rstn range bs clkd urbsigma
 cbs bs 0 20f
+cclkd clkd 0 20f
 
 * WRONG INITIAL STATE
 * The retiming latch starts at b = 1 and V2 starts low, the state that locks the bias chain

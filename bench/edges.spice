@@ -46,6 +46,8 @@ rvin vin_s vin 1k
 xcmp vin vref clk rstn b bb vdda 0 comparator
 xls b bs vdda vddd 0 level_shifter
 cbs bs 0 20f
+xlsclk clk clkd vdda vddd 0 level_shifter
+cclkd clkd 0 20f
 
 * STEERING PAIRS
 * Stand-ins for DAC1 (5 uA) and DAC2 (0.4 uA), each fed by a pfet current source, with wire estimates
@@ -76,7 +78,7 @@ vvcm2 vcm2 0 1.35
 .ic v(xcmp.hold)=1 v(xcmp.holdn)=0 v(xcmp.q)=1 v(xcmp.qn)=0
 
 .control
-save v(vdda) v(vddd) v(clk) v(b) v(bb) v(bs) v(cs1) i(vidd)
+save v(vdda) v(vddd) v(clk) v(b) v(bb) v(bs) v(clkd) v(cs1) i(vidd)
 tran 0.05n 20.6u 0 0.5n
 
 * RESET THROUGH THE RAMP
@@ -95,6 +97,8 @@ compose wantb values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 let ndec = 16
 let tr = vector(ndec)
 let bsd = vector(ndec)
+let skew = vector(ndec)
+let clkdd = vector(ndec)
 let ovl = vector(ndec)
 let ok = vector(ndec)
 let trup = vector(ndec/2)
@@ -107,9 +111,12 @@ while k lt ndec
   meas tran tb when v(b)=$&vh cross=1 td=$&tfrom
   meas tran tbb when v(bb)=$&vh cross=1 td=$&tfrom
   meas tran tbs when v(bs)=$&vhd cross=1 td=$&tfrom
+  meas tran tclkd when v(clkd)=$&vhd rise=1 td=$&tfrom
   meas tran bval find v(b) at=$&tcheck
   let tr[k] = (tb + tbb)/2 - tclk
   let bsd[k] = tbs - tclk
+  let clkdd[k] = tclkd - tclk
+  let skew[k] = tbs - tclkd
   let ovl[k] = (tb - tbb)*(2*wantb[k] - 1)
   let got = bval gt vh
   let ok[k] = wantb[k] eq got
@@ -130,6 +137,9 @@ let input_spread_ps = 1e12*((spread_up + spread_down + abs(spread_up - spread_do
 let decision_ok = vecmin(ok)
 let overlap_ns = 1e9*vecmin(ovl)
 let bs_delay_ns = 1e9*mean(bsd)
+let clkd_delay_ns = 1e9*mean(clkdd)
+let skew_min_ns = 1e9*vecmin(skew)
+let skew_max_ns = 1e9*vecmax(skew)
 
 * BOTH GATES HIGH
 let after = time gt 12.5u
@@ -140,7 +150,7 @@ let both_high = vecmax(lower*after) gt vh
 meas tran iavg avg i(vidd) from=12.48u to=20.48u
 let idd_ua = 1e6*iavg
 
-print tr*1e9 bsd*1e9 ovl*1e9 ok
+print tr*1e9 bsd*1e9 skew*1e9 ovl*1e9 ok
 echo "tr_ns = $&tr_ns"
 echo "edge_spread_ps = $&edge_spread_ps"
 echo "input_spread_ps = $&input_spread_ps"
@@ -148,6 +158,9 @@ echo "decision_ok = $&decision_ok"
 echo "overlap_ns = $&overlap_ns"
 echo "both_high = $&both_high"
 echo "bs_delay_ns = $&bs_delay_ns"
+echo "clkd_delay_ns = $&clkd_delay_ns"
+echo "skew_min_ns = $&skew_min_ns"
+echo "skew_max_ns = $&skew_max_ns"
 echo "idd_ua = $&idd_ua"
 echo "reset_ok = $&reset_ok"
 echo "b_reset_mv = $&b_reset_mv"

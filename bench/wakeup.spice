@@ -50,14 +50,22 @@ vwindowflag window_flag 0 {window}
 .include spice/integrator1.spice
 .include spice/integrator2.spice
 .include spice/urbsigma.spice
-xdut vdda vddd 0 iin iref vcm clk rstn range bs urbsigma
+xdut vdda vddd 0 iin iref vcm clk rstn range bs clkd urbsigma
 cbs bs 0 20f
+cclkd clkd 0 20f
 
 .tran 2n {ramp+span}
 
 .control
 save v(ramp_flag) v(span_flag) v(window_flag) v(iref) i(vrefmeas) i(vddameas) i(vvcmmeas) v(xdut.ib) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) @m.xdut.xbias.xcentre5.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
+
+* WAVEFORM FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+let dac1_ua = -1e6 * i(vvcmmeas)
+wrdata wakeup_wave.txt v(iref) v(xdut.ib) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) dac1_ua
+
 let ramp = v(ramp_flag)[0]
 let stop = ramp + v(span_flag)[0]
 let from = stop - v(window_flag)[0]
