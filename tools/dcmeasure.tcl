@@ -7,13 +7,7 @@ proc read_dc {path} {
         lassign $record line key values
         switch -- $key {
             range - iin - iref - vddd {
-                if {[dict exists $scalars $key]} {
-                    error "$path:$line: $key given twice"
-                }
-                if {[llength $values] != 1} {
-                    error "$path:$line: $key takes exactly one value"
-                }
-                dict set scalars $key [lindex $values 0]
+                take_scalar scalars $key $values "$path:$line"
             }
             bit {
                 if {[llength $values] != 2} {
@@ -45,11 +39,8 @@ proc read_dc {path} {
     return [list $scalars $bits]
 }
 
-proc main {arguments} {
-    if {[llength $arguments] > 1} {
-        error "usage: dcmeasure.tcl ?dc.txt?"
-    }
-    set path [input_path $arguments 0 dc.txt]
+# Weighted bitstream mean of a dc.txt and the mean that its pin currents ask for.
+proc dc_means {path} {
     lassign [read_dc $path] scalars bits
 
     # SCALARS
@@ -85,6 +76,14 @@ proc main {arguments} {
     }
     set mean [weighted_mean $levels [triangle_weights 64]]
     set expected [expr {$iin / ($ratio * $iref)}]
+    return [list $mean $expected]
+}
+
+proc main {arguments} {
+    if {[llength $arguments] > 1} {
+        error "usage: dcmeasure.tcl ?dc.txt?"
+    }
+    lassign [dc_means [input_path $arguments 0 dc.txt]] mean expected
     set error_pct [expr {100.0 * abs($mean - $expected)}]
 
     puts [figure_line bs_mean $mean]
@@ -92,7 +91,9 @@ proc main {arguments} {
     puts [figure_line err_pct $error_pct]
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr "dcmeasure: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "dcmeasure: $message"
+        exit 1
+    }
 }

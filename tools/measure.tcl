@@ -54,6 +54,18 @@ proc read_key_values {path} {
     return $records
 }
 
+# Sets KEY once, in the dict that VARIABLE names, from a key line that holds one value.
+proc take_scalar {variable key values where} {
+    upvar 1 $variable scalars
+    if {[dict exists $scalars $key]} {
+        error "$where: $key given twice"
+    }
+    if {[llength $values] != 1} {
+        error "$where: $key takes exactly one value"
+    }
+    dict set scalars $key [lindex $values 0]
+}
+
 # WEIGHTED MEAN
 
 proc triangle_weights {count} {
