@@ -33,7 +33,8 @@ proc test {name body expected} {
 
 # Settings are an optional dict with keys signoff_dir and directory. SIGNOFF_DIR
 # is cleared for every run that does not set it, so that the caller's own
-# environment cannot leak into a case.
+# environment cannot leak into a case. A script named with its folder
+# (flow/run) is found from the project root, any other in tools/.
 proc run_with {settings script args} {
     global env project_root
     set saved_directory [pwd]
@@ -52,7 +53,11 @@ proc run_with {settings script args} {
 
     set error_channel [file tempfile error_path]
     close $error_channel
-    set command [list [info nameofexecutable] [file join $project_root tools $script.tcl] {*}$args]
+    set path [file join $project_root tools $script.tcl]
+    if {[string match */* $script]} {
+        set path [file join $project_root $script.tcl]
+    }
+    set command [list [info nameofexecutable] $path {*}$args]
     cd $directory
     set code [catch {exec {*}$command 2> $error_path} output options]
     cd $saved_directory
