@@ -2,7 +2,7 @@ CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit layout centroid picture signoff edges noise overload loops mirrors dacq tone wakeup crossings transfer clean
+.PHONY: all sim test unit layout centroid picture signoff flow decimator edges noise overload loops mirrors dacq tone wakeup crossings transfer plots-tools datasheet clean
 
 all: test
 
@@ -46,6 +46,10 @@ signoff: $(BUILT)
 
 test: unit centroid signoff
 
+# Decimator through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh flow/run.tcl
+
 # Records outside CI
 edges noise mirrors loops dacq tone wakeup: $(BUILT)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
@@ -69,6 +73,34 @@ transfer: $(BUILT)
 
 overload: $(BUILT)
 	signoff sim $(CONFIG) overload --corner tt --at overload=1
+
+# gnuplot for the datasheet plots in doc/plots
+plots-tools:
+	@command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+
+# Decimator bench around the model and its reset test in Icarus
+decimator:
+	tclsh tools/decimator.tcl
+
+# Datasheet plots from runs at typical: the model's spectra, the transfer error on transistors
+# and the wake-up waveform. Each plot names the run that made it.
+DATASHEET := build/datasheet
+RUN_DATE = $(shell date +%F)
+
+datasheet: plots-tools $(BUILT) picture
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)
+	signoff sim $(CONFIG) model --corner tt --out $(DATASHEET)/model
+	signoff sim $(CONFIG) wakeup --corner tt --out $(DATASHEET)/wakeup
+	@# The sweep takes dc_error_tone_ends outside its levels, where it misses at 0.05 FS, so
+	@# signoff's status is not used; the next step fails unless all 38 cases gave their bits.
+	-signoff sim $(CONFIG) dc --corner tt --at level=$(TRANSFER_LEVELS) --out $(DATASHEET)/transfer
+	tclsh tools/datasheet.tcl transfer $(DATASHEET)/transfer/spec/dc $(DATASHEET)/transfer.txt 38
+	tclsh tools/datasheet.tcl wakeup $(DATASHEET)/wakeup/spec/wakeup/tt/wakeup_wave.txt $(DATASHEET)/wakeup.txt
+	gnuplot -e "input='$(DATASHEET)/model/spec/model/tt/spectrum_0_10p.txt'; output='doc/spectrum_low.png'; range_name='5 uA range, 10 pF at IIN'; run='signoff sim model --corner tt, $(RUN_DATE)'" doc/plots/spectrum.gp
+	gnuplot -e "input='$(DATASHEET)/model/spec/model/tt/spectrum_1_10p.txt'; output='doc/spectrum_high.png'; range_name='50 uA range, 10 pF at IIN'; run='signoff sim model --corner tt, $(RUN_DATE)'" doc/plots/spectrum.gp
+	gnuplot -e "input='$(DATASHEET)/transfer.txt'; output='doc/transfer.png'; run='make datasheet: signoff sim dc --corner tt at 19 levels, $(RUN_DATE)'" doc/plots/transfer.gp
+	gnuplot -e "input='$(DATASHEET)/wakeup.txt'; output='doc/wakeup.png'; ylabel='V, or uA for dac1'; run='signoff sim wakeup --corner tt, 0.37 FS, 5 uA range, $(RUN_DATE)'" doc/plots/wakeup.gp
 
 clean:
 	rm -rf build

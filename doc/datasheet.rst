@@ -1,0 +1,322 @@
+urbsigma datasheet
+==================
+
+urbsigma is a current-input, second-order, 1-bit continuous-time delta-sigma
+modulator for SKY130 that reads the load current of a power-management chip. The
+sensed current enters IIN, a Wilson range mirror scales it to a 5 uA full scale,
+and the loop integrates it against a 1-bit DAC referred to IREF. The modulator
+delivers a bitstream BS and its clock CLKD on 1.8 V logic at 2 MHz, and a sinc3
+decimator by 128 turns the bitstream into 22-bit words at 15.625 kS/s.
+
+The mean of BS is IIN / (k IREF), with k = 1 in the 5 uA range (RANGE low) and
+k = 10 in the 50 uA range (RANGE high). The full scale is IREF itself, so the
+accuracy of the reading is that of the ratio of IIN to IREF.
+
+Pins
+----
+
+=======  =========  ==================  ================================================
+Pin      Direction  Domain              Function
+=======  =========  ==================  ================================================
+VDDA     supply     3.0 to 3.6 V        analog supply
+VDDD     supply     1.6 to 1.95 V       supply of the BS and CLKD level shifters
+VSS      ground                         common ground
+IIN      input      analog              sensed current, sunk by the IP: 0 to 5 uA or
+                                        0 to 50 uA. The pin sits at 2.69 V (ff_hot) to
+                                        2.85 V (ss_cold), clamped to VDDA by a p-diode.
+                                        Source capacitance 0.1 to 10 pF.
+IREF     input      analog              5 uA drawn out of the pin by a sink. The pin
+                                        sits at 0.45 V (ss_cold), 1.06 V (tt) and
+                                        1.77 V (ff_hot).
+VCM      input      analog              summing-node bias, 1.30 V, decoupled on chip
+                                        (10 pF); takes the dumped DAC current
+CLK      input      VDDA logic          2 MHz; the rising edge samples the loop
+RSTN     input      VDDA logic          low forces b = 0, shorts C1 and C2 and starts
+                                        the bias chain; hold low through power-up and
+                                        for 8 us after VDDA and IREF are valid
+RANGE    input      VDDA logic, static  low 5 uA, high 50 uA full scale
+BS       output     VDDD logic          bitstream, 1 while DAC1 feeds the first
+                                        integrator; changes tr after a rising CLK edge
+CLKD     output     VDDD logic          CLK through its own level shifter, loaded as
+                                        BS; the decimator's clock
+=======  =========  ==================  ================================================
+
+Operating conditions
+--------------------
+
+=====================================  ==============================================
+Condition                              Range
+=====================================  ==============================================
+VDDA                                   3.0 to 3.6 V
+VDDD                                   1.6 to 1.95 V
+Temperature                            -40 to 125 C
+CLK                                    2 MHz, VDDA swing
+IREF                                   5 uA from a sink that stays in saturation at
+                                       the pin voltages above (a W=4 L=8 nfet of the
+                                       kit does at ss_cold)
+IIN source                             100 MOhm or more, 0.1 to 10 pF
+=====================================  ==============================================
+
+The pin voltages above come from the dc bench (IIN) and the wake-up bench (IREF)
+at the three corners, recorded in the README. Corners of the sign-off: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high
+resistance and capacitance) and ff_hot (ff, 3.6 V, 125 C, low resistance and
+capacitance), with VDDD at 1.8, 1.6 and 1.95 V.
+
+Start-up
+--------
+
+The bias chain taps the DAC's gate line and does not start by itself, so RSTN
+must be held low through the supply ramp. While RSTN is low the DAC current flows
+into VCM, both integrators are shorted and a kick current charges the DAC's gate
+line. The wake-up time, from VDDA and IREF valid to DAC1 within 0.1 % and every
+bias line settled, is 2.9 us at tt and 4.65 us at worst (ss_cold), so RSTN
+is specified to stay low 8 us after VDDA and IREF are valid. The first clock after
+the release gives a valid bit. The figure below shows the bias lines and the DAC1
+current during and after a 4 us supply ramp at tt. DAC1 is read as the current
+into the VCM pin, which during the ramp also charges the on-chip decoupling
+(about -3.3 uA), and the spikes near 2.5 us are the kick.
+
+.. image:: wakeup.png
+
+Transfer
+--------
+
+Each dc run holds a DC input, releases RSTN, waits 32 clocks and takes the
+64-clock triangular-weighted mean of BS. The error against IIN / (k IREF), with
+both currents measured at the pins, stays at 0.24 %FS or less from 0.15 to
+0.95 FS in both ranges at tt. Below 0.15 FS the loop has not left its reset state
+within the 32 settling clocks, and the error reaches 0.59 %FS at 0.1 FS and
+4.4 %FS at 0.05 FS in the 50 uA range. That low end is an open item.
+
+.. image:: transfer.png
+
+Performance
+-----------
+
+Every row below was judged in the CI run of 2026-12-25 (``signoff run
+signoff/urbsigma.toml`` on a clean clone of commit 3539e57) at tt, ss_cold and
+ff_hot, and the worst value is given. "Transistors" means the whole modulator or
+the named block with the drawn unit array extracted (capacitance only) and the
+other blocks as schematics. Rows marked "project" are the project's own, beside
+the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Worst case
+     - Source
+   * - DC error at 0.37 FS, typical, both ranges
+     - 1 %FS
+     - 0.194 %FS
+     - tt, 5 uA
+     - transistors
+   * - DC error at 0.37 FS, every corner, both ranges
+     - 2 %FS
+     - 0.194 %FS
+     - tt, 5 uA
+     - transistors
+   * - DC error at 0.25 and 0.75 FS (project)
+     - 2 %FS
+     - 0.137 %FS
+     - ff_hot, 0.75 FS, 5 uA
+     - transistors
+   * - Start-up at zero input from the wrong state
+     - 2 %FS
+     - 0.032 %FS
+     - ff_hot, 5 uA
+     - transistors
+   * - VDDA current, typical
+     - 0.3 mA
+     - 0.223 mA
+     - tt
+     - transistors
+   * - Wake-up time (project)
+     - 10 us
+     - 4.65 us
+     - ss_cold
+     - transistors
+   * - OTA1 DC gain under its real loads
+     - 60 dB
+     - 63.4 dB
+     - ff_hot
+     - transistors
+   * - First integrator phase margin
+     - 55 deg
+     - 63.9 deg
+     - ff_hot
+     - transistors
+   * - Second integrator phase margin
+     - 55 deg
+     - 66.1 deg
+     - ff_hot
+     - transistors
+   * - Input Wilson phase margin, 5 uA range, 0.1 to 10 pF
+     - 55 deg
+     - 64.9 deg
+     - ff_hot
+     - transistors
+   * - Input Wilson phase margin, 50 uA range
+     - 55 deg
+     - 81.0 deg
+     - ss_cold
+     - transistors
+   * - DAC Wilson phase margin
+     - 55 deg
+     - 57.9 deg
+     - ss_cold
+     - transistors
+   * - Wilson output change over +-50 mV, 5 uA range
+     - 0.3 %
+     - 0.0022 %
+     - ss_cold
+     - transistors
+   * - Wilson output change over +-50 mV, 50 uA range
+     - 0.3 %
+     - 0.0022 %
+     - ss_cold
+     - transistors
+   * - Wilson output change over +-50 mV, DAC
+     - 0.3 %
+     - 0.0026 %
+     - ss_cold
+     - transistors
+   * - Range ratio error, 3 sigma of 30 samples, untrimmed
+     - +-2 %
+     - 1.52 %
+     - ss_cold
+     - transistors, mismatch
+   * - Range mirror HD2, 2 kHz at -6 dBFS, 0.1 and 10 pF (project)
+     - -80 dBc
+     - -86.1 dBc
+     - ff_hot
+     - transistors
+   * - SNDR, 5 uA range, 2 kHz at -6 dBFS, 0.1 and 10 pF
+     - 72 dB
+     - 74.1 dB
+     - ff_hot
+     - model
+   * - SNDR, 50 uA range
+     - 72 dB
+     - 75.4 dB
+     - ff_hot
+     - model
+   * - SNDR, 5 uA range (stretch)
+     - 80 dB
+     - 74.1 dB, missed
+     - ff_hot
+     - model
+   * - SNDR, 50 uA range (stretch)
+     - 80 dB
+     - 75.4 dB, missed
+     - ff_hot
+     - model
+   * - Model against transistors, 5 levels x 2 ranges
+     - 1 %FS
+     - 0.568 %FS
+     - tt, 0.1 FS, 50 uA
+     - model and transistors
+   * - Gain drift, -40 to 125 C (stretch)
+     - 0.3 %
+     - 0.022 %
+     - ff_hot
+     - transistors
+   * - Decimator testbench failures
+     - 0
+     - 0
+     - 
+     - RTL, Icarus
+   * - Decimator unknown output bits after reset
+     - 0
+     - 0
+     - 
+     - RTL, Icarus
+   * - Decimator routing and antenna violations
+     - 0
+     - 0
+     - 
+     - OpenROAD flow
+   * - Decimator setup slack, 5 % derate
+     - 0 ns
+     - 189.9 ns
+     - ss_100C_1v60
+     - OpenROAD flow, OpenSTA
+   * - Decimator hold slack, 5 % derate
+     - 0 ns
+     - 0.26 ns
+     - ff_n40C_1v95
+     - OpenROAD flow, OpenSTA
+
+SNDR of the model at each corner (worse of 0.1 and 10 pF at IIN):
+
+==========  ===========  ===========
+Corner      5 uA range   50 uA range
+==========  ===========  ===========
+tt          74.7 dB      76.2 dB
+ss_cold     75.1 dB      76.4 dB
+ff_hot      74.1 dB      75.4 dB
+==========  ===========  ===========
+
+The in-band noise of the mirror and the DAC at S1 is 151 to 153 pA at midscale in
+the 5 uA range (an estimate from ``.noise``), which alone limits the SNDR near
+75 dB. With the plan's nominal values and no noise (tests/cases/model_nominal.txt,
+run once outside CI) the model gives 83.4 dB with the same tone.
+
+Spectra
+-------
+
+The model's output spectrum at tt (``make datasheet``) with the specification's tone (2 kHz at
+-6 dBFS about midscale, 131 072 bits, 4-term Blackman-Harris window) and 10 pF at
+IIN, in each range:
+
+.. image:: spectrum_low.png
+
+.. image:: spectrum_high.png
+
+Decimator
+---------
+
+The decimator is a Hogenauer sinc3 by 128 with 22-bit registers (``rtl/sinc3.sv``).
+It is clocked by CLKD and samples BS on the falling edge, 200 ns or more after BS
+last changed. A word is the sinc3-weighted sum of the last 382 bits, so all ones
+give 2^21 and the word over 2^21 is the bitstream mean.
+
+======  =====  =================================================
+Port    Width  Function
+======  =====  =================================================
+clk     1      CLKD
+rst_n   1      asynchronous reset, active low
+bs      1      bitstream
+data    22     unsigned word, 0 to 2^21
+valid   1      one-clock strobe with each new word, every 128 clocks
+======  =====  =================================================
+
+The decimator goes through the stock OpenROAD flow on sky130hd
+(``flow/run.tcl``), timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate. BS is
+constrained from 27 to 60 ns after the rising clock, which covers the skew of BS
+against CLKD that the edges bench measures (35.1 to 45.6 ns at the corners) and
+the loop delay at the crossings.
+
+Layout
+------
+
+The matched units of the range mirror and the DAC are drawn as one common-centroid
+cell, 293.9 um by 234.3 um, with the output unit, the low-range unit and the mean
+of the ten input units on one centroid and the DAC units on another. It passes DRC
+(Magic and KLayout) and LVS, and every transistor figure above simulates its
+extracted netlist (``signoff run signoff/unit_array.toml`` in the same CI run). The
+range switches, loop capacitors, OTAs, bias, comparator and level shifters are
+not drawn yet.
+
+.. image:: unit_array.png
+
+Sources of the figures
+----------------------
+
+Figures named "model" come from the real-number model, whose parameters the same
+run takes from block simulations at the same corner. "Extracted" figures simulate
+the drawn unit array, extracted with capacitance only, in place of its schematic,
+with the other blocks as schematics with estimated junction areas and wire loads.
+Noise figures come from ``.noise`` on a clocked circuit and are estimates.
