@@ -527,3 +527,155 @@ Magic exits without an error status
    now starts from an empty ``build/layout``, keeps Magic's log and fails when the
    log holds an error or no GDS was written (checked with a script that raises an
    error and with a unit size that makes two straps meet).
+
+Real-number model
+-----------------
+
+The model (``model/urbsigma_model.sv``) is the loop as the transistors build it.
+Each OTA holds its summing node at VCM + e_n - (V - VCM)/A, and each capacitor
+holds the charge q = C (V_S - V), so V - VCM = (e_n - q/C) / (1 + 1/A). S1 takes
+DAC1 while b = 1, the mirror's static current and its signal charge, and its own
+conductance. S2 takes the current through R2 from V1, DAC2 while b = 0, the
+centring sink and its own conductance. Each output stops at its swing limit. V2 is
+compared at the rising CLK edge with the comparator's offset and hysteresis, the
+DACs follow tr later, and each DAC1 pulse loses the charge that the transistors
+lose. The mirror is i_out = f(i_in) + dQ(i_in)/dt with both f and Q taken from the
+range mirror with its source in place. RSTN holds b = 0 and puts V1 and V2 at the
+voltages that the whole modulator takes in reset. Noise enters once a clock as
+seeded white samples whose in-band power is that of ``.noise`` (an estimate):
+the mirror and DAC current at S1, and each OTA's input voltage at its summing node.
+
+The command bench ``model`` (``tools/model.tcl``) runs seven block decks at the
+corner that signoff names, through its header and netlist, writes one parameter
+file for each end of the IIN source capacitance, runs the model in Icarus and
+reads the SNDR with ``tools/sndr.tcl``. Nothing in the parameter files is typed
+in except VCM, the clock and the band, which are the bench's and the
+specification's.
+
+=================  =========================================================
+Deck               What it gives the model
+=================  =========================================================
+``front``          mirror and DAC into S1 and S2 held at VCM: f(i_in) at 27
+                   levels per range, dQ/di_in from the imaginary part of an AC
+                   run at 1 kHz for 0.1, 1 and 10 pF at IIN, DAC1 and DAC2 in
+                   both states, the centring sink, S1 and S2 conductances
+``ota``            each OTA driven alone under its real loads: gain at the
+                   balance point, swing limits, C1, C2 and R2 from AC, and the
+                   input noise of each OTA from 30 Hz to 7.8 kHz
+``comparator``     tr, the BS and CLKD delays, offset and hysteresis from a
+                   0.1 mV-a-clock ramp up and down
+``dacq``           the dacq bench as it stands: charge lost per DAC1 pulse
+``noise_low``,     the noise bench as it stands, and again in the 50 uA range
+``noise_high``     at midscale: in-band current noise at S1 of the listed
+                   mirror and DAC devices
+``reset``          V1 and V2 of the whole modulator held in reset, per range
+=================  =========================================================
+
+Parameters and SNDR at each corner (the CI run of commit 3539e57, ``model``):
+
+=============================  ===========  ===========  ===========
+Figure                         tt           ss_cold      ff_hot
+=============================  ===========  ===========  ===========
+C1 (pF)                        6.250        7.016        5.524
+OTA1 gain                      1416         1722         1104
+R2 (MOhm)                      1.500        1.605        1.404
+C2 (pF)                        0.670        0.755        0.590
+DAC1 (uA)                      5.010        5.004        5.018
+DAC2 (uA)                      0.461        0.468        0.455
+tr (ns)                        39.2         44.6         35.7
+Charge lost per pulse (fC)     0.60         0.31         0.83
+Mirror and DAC noise, 5 uA     151 pA       151 pA       153 pA
+SNDR, 5 uA, worse of the two   74.7 dB      75.1 dB      74.1 dB
+SNDR, 50 uA, worse of the two  76.2 dB      76.4 dB      75.4 dB
+=============================  ===========  ===========  ===========
+
+The SNDR is the worse of 0.1 pF and 10 pF at IIN. A first tt run, made while the
+S2 conductance still counted R2 twice (below), gave 74.4 and 76.1 dB.
+
+The command bench ``agreement`` runs the dc bench at 0.1, 0.3, 0.5, 0.7 and 0.9 FS
+in both ranges on transistors, each in its own folder with one ngspice thread,
+beside the model decks, and starts the model from the same reset state and the
+same release-to-first-clock time. At tt the worst difference of the weighted
+means was 0.568 %FS, at 0.1 FS in the 50 uA range (transistors 0.1051, model
+0.0994). The other nine points lie within 0.19 %FS. The difference at 0.1 FS is the
+transistors' own error at low input (0.59 %FS in ``make transfer``, the open
+input-range item), which the model does not show. The run took 241 s of wall time
+with 16 ngspice runs on 8 cores, and 323 s inside the CI run.
+
+The C2 fault (C2 drawn 18.15 um by 1.815 um) gives the model 0.072 pF for C2 and
+an SNDR of 60.9 dB (5 uA) and 61.1 dB (50 uA) at tt (run on a patched copy). In
+the CI run the fault was caught by sndr_low at every corner, 57.9 dB at worst
+(ff_hot).
+
+Failures met while building the model:
+
+S2 conductance counted R2 twice
+   The ``front`` deck steps S2 by +-50 mV with V1 held, so the current through R2
+   moves too, and the first tt parameters read 0.67 uS at S2, which is 1/R2. The
+   model already carries R2 on its own, so the integrator leaked twice. The S2
+   conductance is now the step's slope less 1/R2 (4.96 nS at ff_hot).
+
+A negative CLKD delay stalled the model at ff_hot
+   CLKD crosses VDDD/2 0.12 ns before CLK crosses VDDA/2 at ff_hot. As a delay on
+   the model's CLKD output this ran the four tone runs more than ten times slower,
+   with the memory growing, and they were stopped. A lead of CLKD is now taken as
+   zero delay.
+
+DC sweeps of the OTAs took nine minutes
+   Each point of a DC sweep is a whole operating point of the mirror array, the
+   bias and both integrators, and 2001 points a sweep took 9 min 15 s. A coarse
+   sweep (100 uV steps) for the balance and the swing and a fine one (10 uV steps
+   over +-0.3 mV) for the gain take 50 s.
+
+The datasheet target stopped at the transfer sweep
+   ``signoff sim`` exits non-zero when any row misses, and the sweep of
+   ``make datasheet`` takes dc_error_tone_ends to 0.05 FS, where it misses, so
+   make stopped before the plots. The target now ignores that status and the
+   next step fails unless all 38 cases gave their bits.
+
+Loop vectors vanish in ngspice control loops
+   Each analysis opens a new plot, and vectors made by ``let`` before it are no
+   longer found. Loop variables are shell variables (``foreach``, ``set``), and
+   the supply and VCM are read once into shell variables.
+
+Decimator and its flow
+----------------------
+
+The decimator (``rtl/sinc3.sv``) samples BS on the falling edge of CLKD into one
+register, runs three 22-bit integrators on every rising edge and three combs once
+every 128 clocks. The arithmetic wraps, which the combs undo, so each word is
+exact. Its testbench (``bench/decimator_tb.sv``) runs the model's bitstream at
+0.1, 0.37, 0.5 and 0.9 FS in both ranges with the plan's nominal values
+(tests/cases/model_nominal.txt), then all ones and fixed-seed random bits. It
+compares every word with a direct 382-tap sinc3 of the bits it saw, checks that
+valid comes exactly every 128 clocks and one clock wide, that data holds between
+strobes, and that the mean of the DC words lies within 0.2 %FS of the input (they
+lie within 5e-6 %FS). The reset test (``bench/decimator_reset_tb.sv``) starts
+from unknown clock, reset and bits and checks all 23 output bits at every clock
+for 656 clocks after each of two releases. With one register's reset removed,
+each of the ten registers gave unknowns (run on throwaway copies), and the logic
+fault (third integrator one bit short) gives 355 failures.
+
+``flow/run.tcl`` runs the stock OpenROAD flow (sky130hd) with CORNERS = slow fast
+(ss_100C_1v60 and ff_n40C_1v95), a hold margin of 0.1 ns and timing repair after
+the clock tree, then times the routed design with OpenSTA one corner at a time
+with a 5 % derate. BS is constrained from 27 to 60 ns after the rising clock,
+which covers the skew that the edges bench measures and tr at the crossings. In
+the CI run it gave no routing or antenna violation, 189.9 ns of setup slack (BS
+into the falling-edge register, slow corner) and 0.26 ns of hold slack (fast
+corner).
+
+CLKD loads CLK with one more level shifter. One dc run at tt, 0.37 FS in the 5 uA
+range, was plotted after that change (S1, S2, V1, V2, b, BS, CLKD and the bias
+lines, from a copy of the ``make datasheet`` run with its waveforms written out):
+S1 and S2 stay flat at VCM, V1 swings between 0.84 and 1.40 V and V2 between 1.20
+and 1.65 V from the first clock after the release at 12 us, BS follows b and CLKD
+runs throughout, and every bias line is flat from about 5 us.
+
+Limits of the flow's timing that we know of:
+
+- rst_n is taken as released by a CLKD register (input delay 0 to 2 ns from the
+  mean clock arrival). A chip that drives it from RSTN directly needs a reset
+  synchroniser in front.
+- Both corners use the flow's one nominal extraction, and no clock uncertainty is
+  set.

@@ -31,7 +31,7 @@ blocks as schematics.
      - serious
      - Same sizing as R1; sizes are frozen only after the noise estimate at every corner
      - ``noise`` bench (.noise estimate, 5 uA range at midscale)
-     - Estimate at tt: 126 pA mirror, 83 pA DAC, 2.3 pA input stage, 151 pA in all against 220 pA. Other corners and the model are not run yet.
+     - Estimate: 151.3, 151.3 and 152.8 pA in all at tt, ss_cold and ff_hot (``make noise``; mirror 126.3 pA and DAC 83.3 pA at tt), against 220 pA. The ``model`` command runs the noise bench in both ranges at the same corner and feeds it to the model, whose SNDR is 74.1 dB at worst (5 uA, ff_hot, CI run of 3539e57).
    * - R3
      - Bias chain locks at zero input if b = 1 at power-up
      - serious
@@ -49,7 +49,7 @@ blocks as schematics.
      - serious
      - Agreement runs its transistor runs in parallel workers; faults aim at short benches
      - README records the wall time of each bench and of the whole run
-     - One dc run takes 35 s on one core; the agreement command is not built yet
+     - The ``agreement`` command runs its ten dc runs side by side, each in its own folder on one ngspice thread: 241 s alone and 323 s inside the CI run. The whole CI run took 50 min 7 s against the 30-minute aim, most of it in the planted faults (1857 s); that miss stands in signoff/pending (ci-time).
    * - R6
      - DAC edges follow the comparator's decision time
      - moderate
@@ -73,7 +73,7 @@ blocks as schematics.
      - moderate
      - BS comes from the retiming latch; the decimator samples on the falling edge
      - ``edges`` bench (BS delay); flow rows with an input delay of 0 to 50 ns
-     - BS changes 39.5 ns after CLK at tt (``edges``). The decimator and its flow are not built yet.
+     - BS follows CLKD by 35.1 to 45.6 ns at the corners (``edges``). The decimator samples BS on the falling edge; the flow's SDC gives BS 27 to 60 ns after the rising edge, and the flow rows give 189.9 ns of setup and 0.26 ns of hold slack with a 5 % derate (CI run of 3539e57). The decimator testbench also checks that BS is quiet for 200 ns before each falling CLKD edge.
    * - R10
      - Over-range input drives IIN to junction breakdown
      - moderate
@@ -85,13 +85,13 @@ blocks as schematics.
      - moderate
      - Measure the charge per transition on the transistors and give it to the model
      - ``dacq`` bench: charge into S1 for the patterns 1111, 0101, 0011 and 0000
-     - Measured with the present DAC (``dacq`` bench, Gear, reltol 1e-5): each pulse loses 0.60 fC at tt, 0.31 fC at ss_cold and 0.83 fC at ff_hot, and 0101 and 0011 differ by 0.059, 0.105 and 0.044 fC. The model must still take this charge, which is pending.
+     - Measured with the present DAC (``dacq`` bench, Gear, reltol 1e-5): each pulse loses 0.60 fC at tt, 0.31 fC at ss_cold and 0.83 fC at ff_hot, and 0101 and 0011 differ by 0.059, 0.105 and 0.044 fC. The model takes the charge lost per pulse from the dacq bench, run inside the ``model`` command at the same corner, half at each DAC1 edge.
    * - S2
      - Low-range distortion and stability depend on the IIN source capacitance, which has no stated limits
      - moderate
      - State the source capacitance range in the pin table and hold the rows at both ends
      - ``loops`` bench sweeps 0.1, 0.5, 1 and 10 pF, and pm_low_deg is the worst of them
-     - Stability held from 0.1 to 10 pF at every corner (64.9 degrees worst, ``loops``). The ``tone`` bench measures the mirror's distortion at 0.1 and 10 pF (see W4). The model's SNDR at both ends is pending.
+     - Stability held from 0.1 to 10 pF at every corner (64.9 degrees worst, ``loops``). The ``tone`` bench measures the mirror's distortion at 0.1 and 10 pF (see W4). The model takes the mirror's charge at 0.1 and 10 pF, and sndr_low and sndr_high are the worse of the two ends (``model``).
    * - W1
      - Wake-up slower than the RSTN release: at 0.75 FS and tt the DAC was still settling when RSTN rose at 6 us, and V1 and V2 ran to their rails for about 40 clocks
      - serious
@@ -115,7 +115,7 @@ blocks as schematics.
      - serious
      - Regulated common gate holds IIN still; cascode W/L equal to the mirror device; Cf of accumulation pfet and MIM sized at the charge null in each range
      - ``tone`` bench, both ranges, 0.1 and 10 pF, every corner
-     - Met at the corners: HD2 -86.1 dBc at worst (ff_hot, 5 uA, 10 pF) with the extracted cell (``tone``), held by the project's row mirror_hd2 at every corner. Open at the crossings of passives against process (I1).
+     - Met at the corners: HD2 -86.1 dBc at worst (ff_hot, 5 uA, 10 pF) with the extracted cell (``tone``), held by the project's row mirror_hd2 at every corner. Open at the crossings of passives against process (I1). The model takes the mirror as its static transfer f(i_in) plus dQ(i_in)/dt, both read from the range mirror with its source at the same corner (``model``, deck ``front``).
    * - W5
      - Noise groups named schematic instances, which extraction renumbers
      - moderate
@@ -133,7 +133,7 @@ blocks as schematics.
      - moderate
      - CLKD through a second level shifter
      - ``edges`` bench, BS-to-CLKD skew
-     - Not built yet. It belongs with the decimator, which is not built.
+     - Done. CLKD leaves through its own level shifter with 20 fF, as BS does. BS follows CLKD by 38.6 to 40.4 ns (tt), 43.7 to 45.6 ns (ss_cold) and 35.1 to 36.9 ns (ff_hot) (``edges``). The flow's SDC constrains BS from 27 to 60 ns, which also covers tr at the crossings.
    * - W8
      - Loop margins thin before drawing
      - low

@@ -33,6 +33,7 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 | RSTN | input | VDDA logic | low forces b = 0, shorts C1 and C2 and enables the DAC wake-up kick; hold low through power-up and for 8 us after VDDA and IREF are valid (wake-up 4.6 us at worst) |
 | RANGE | input | VDDA logic, static | low 5 uA, high 50 uA full scale |
 | BS | output | VDDD logic | 1 while the DAC feeds S1; changes tr after a rising CLK edge (35 to 45 ns at the corners, 28 to 58 ns at the crossings); sample it on the falling edge |
+| CLKD | output | VDDD logic | CLK through a level shifter of its own, loaded as BS, the decimator's clock; BS follows its rising edge by 35.1 to 45.6 ns at the corners (`edges`) |
 
 ## Results
 
@@ -63,9 +64,12 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 | Range ratio error, 3 sigma of 30 samples at each corner, untrimmed | +-2 % | 1.52 % (ss_cold); 30 samples at each corner | signoff run, `mirrors` |
 | Range mirror HD2, 2 kHz at -6 dBFS, both ranges, 0.1 and 10 pF (project) | -80 dBc | -86.1 dBc (ff_hot) | signoff run, `tone` |
 | Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.0219 % (ff_hot) | signoff run, `mirrors` |
-| SNDR, model, both ranges | 72 dB | not built yet | |
-| Model against transistors | 1 %FS | not built yet | |
-| Decimator bench, reset and flow | 0 | not built yet | |
+| SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 74.1 dB (ff_hot); 74.7 (tt), 75.1 (ss_cold) | signoff run, `model` |
+| SNDR, model, 50 uA range | 72 dB | 75.4 dB (ff_hot); 76.2 (tt), 76.4 (ss_cold) | signoff run, `model` |
+| SNDR, model (stretch) | 80 dB | missed, 74.1 dB (ff_hot) | signoff run, `model` |
+| Model against transistors, weighted mean at 0.1 to 0.9 FS, both ranges | 1 %FS | 0.568 %FS (tt, 0.1 FS, 50 uA) | signoff run, `agreement` |
+| Decimator testbench failures, unknown bits after reset | 0, 0 | 0, 0 | signoff run, `decimator` |
+| Decimator flow: violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | 0, 0 ns, 0 ns | 0, 189.9 ns, 0.26 ns | signoff run, `flow` |
 
 The rows marked "project" are the project's own, held in signoff/urbsigma.toml
 beside the locked ones.
@@ -107,14 +111,24 @@ at tt, 32 settling clocks after the RSTN release, then the 64-clock weighted mea
 
 From 0.15 to 0.95 FS the error stays at 0.24 %FS or less. Below 0.15 FS the loop
 has not left its reset state within the 32 settling clocks (V2 at its rail), so
-the usable input range is still open and waits for the model (0.45, 0.55, 0.65 and
-0.85 FS were run too and lie within 0.18 %FS).
+the usable input range is still open (0.45, 0.55, 0.65 and 0.85 FS were run too
+and lie within 0.18 %FS). The model, started from the same reset state, does not
+show this error, so its cause lies in the start-up after the release, which the
+model leaves out.
 
-Open items stand in `signoff/pending`, which CI prints: the model, the decimator
-and two of the four planted faults are not built yet, the IIN peak in overload
-misses its 0.8 V aim at ss_cold, and the review of the input stage left four cases
-open (distortion at the crossings of passives against process, light-load
-stability, supply coupling, and the loop delay at the crossings).
+The model, its agreement with the transistors, the decimator and its flow are
+described in the design notes, and doc/datasheet.rst holds the datasheet with its
+plots. Three faults are planted in the modulator's configuration: the range
+switch on the wrong gate line (caught by range_ratio_mismatch), C2 drawn with one
+side a tenth of its length (caught by sndr_low) and a decimator integrator one
+bit short (caught by decimator_bench). The layout fault sits in the unit array's
+own configuration.
+
+Open items stand in `signoff/pending`, which CI prints: the IIN peak in overload
+misses its 0.8 V aim at ss_cold, the low end of the input range, and the review of
+the input stage left four cases open (distortion at the crossings of passives
+against process, light-load stability, supply coupling, and the loop delay at the
+crossings).
 
 ## Unit array layout
 
@@ -137,19 +151,37 @@ Wilson output row on the extracted netlist at every corner, and
 
 Measured on this 8-core machine. One `dc` run (one corner, one range) takes about
 35 s of wall time on one core, one `tone` run (one corner, four cases) about 8 s and
-one `wakeup` run 13 s. The whole CI run (`.ci/run` on a clean clone with an empty HOME: the Tcl tests,
-the centroid check, then `signoff run` on both configurations) took 31 min 49 s of
-wall time, against an aim of 30 minutes, while other simulations shared the
-machine. Of that, the modulator's rows took 1327 s and its planted fault 572 s
-(the 30-sample ratio at three corners, run again with the fault).
+one `wakeup` run 13 s. One `model` run (one corner) took about 7 min 20 s with
+other runs sharing the machine: the block decks side by side (the `dacq` deck is
+the longest, 2 to 4 min), then four model runs of 133 120 clocks in Icarus side by
+side (about 30 s each alone). The `agreement` command took 241 s alone at tt and
+323 s inside the CI run (ten dc runs and the block decks side by side), the
+`flow` command 134 to 175 s alone and 349 s inside the CI run, and the `decimator`
+command about 25 s. `make datasheet` took 7 min 51 s.
+
+The whole CI run (`.ci/run` on a clean clone of commit 3539e57 with an empty HOME:
+the Tcl tests, the centroid check, then `signoff run` on both configurations) took
+50 min 7 s of wall time, against an aim of 30 minutes, and ended SIGNOFF PASS on
+both configurations. Of that, the modulator's rows took 1136 s and its three planted
+faults 1857 s (the 30-sample ratio at three corners with the wrong range switch,
+and the model at three corners with the short C2). The aim is missed, and the
+miss stands in `signoff/pending` (ci-time). A second run on commit 47484cd, which
+added the datasheet and its plots, took 50 min 12 s and also ended SIGNOFF PASS on
+both (rows 1179 s, faults 1819 s). A third run, with CI=true, on commit c54c9cc,
+which reuses the noise and dc benches in the model and agreement decks, took
+63 min 8 s and ended SIGNOFF PASS on both (rows 1486 s, faults 2288 s; the
+agreement command alone 482 s), so the run time moves by a quarter from one run to
+the next on this machine.
 
 ## Tools
 
 The sign-off command `signoff` is a tool the project needs. It is installed on the
 build machines and is not part of this repository. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-on the pending list, `signoff/pending`, which CI prints. ngspice, Magic, tclsh and make are
-the other tools used, and KLayout's Python module draws the layout picture.
+on the pending list, `signoff/pending`, which CI prints. ngspice, Magic, Icarus
+Verilog, Yosys, OpenROAD with the flow scripts in $FLOW_HOME, tclsh and make are
+the other tools used. KLayout's Python module draws the layout picture, and
+gnuplot (Debian's gnuplot-nox) the datasheet plots.
 
 | Command | What it does |
 |---|---|
@@ -162,6 +194,9 @@ the other tools used, and KLayout's Python module draws the layout picture.
 | `make layout` | draws the unit array in Magic into build/layout (about 0.5 s) |
 | `make centroid` | the layout, then the common-centroid check of its placement |
 | `make picture` | the layout, then doc/unit_array.png through KLayout |
+| `make decimator` | the decimator testbench around the model and its reset test in Icarus |
+| `make flow` | the decimator through the stock OpenROAD flow (sky130hd), timed at the slow and fast corners |
+| `make datasheet` | the model at tt, the wake-up and the transfer on transistors, then the datasheet plots in doc/ (installs gnuplot-nox when missing) |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -172,8 +207,11 @@ the other tools used, and KLayout's Python module draws the layout picture.
 | spice/ | one subcircuit a file; `range_mirror.spice` and `unit_array.spice` are typed out by `tools/gen_range_mirror.tcl` and `tools/gen_unit_array.tcl` |
 | bench/ | ngspice testbenches |
 | layout/ | the Magic script of the unit array and its picture script |
-| tools/ | measurement scripts in Tcl, the netlist generators and the centroid check |
+| tools/ | measurement scripts in Tcl, the model and agreement commands, the SNDR, the decimator driver, the netlist generators and the centroid check |
 | tests/ | Tcl tests (`tests/run.tcl`), their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
-| doc/ | design notes and the design review table |
+| doc/ | datasheet, design notes, the design review table and the datasheet plots (scripts in doc/plots) |
+| model/ | the real-number SystemVerilog model, its testbench and the block decks that characterise it (model/char) |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's OpenROAD flow script, its configuration and SDC |
