@@ -672,6 +672,16 @@ S1 and S2 stay flat at VCM, V1 swings between 0.84 and 1.40 V and V2 between 1.2
 and 1.65 V from the first clock after the release at 12 us, BS follows b and CLKD
 runs throughout, and every bias line is flat from about 5 us.
 
+The slacks did not look for holes in the constraints
+   The timing script ran ``check_setup -verbose`` but nothing read its output,
+   so a port left without its delay or an unconstrained endpoint would have
+   left paths untimed while the slacks still printed. Checked on the routed
+   design with the BS and output delays taken out of a copy of the SDC:
+   ``check_setup`` named bs, the 23 output ports and 24 unconstrained
+   endpoints, and the slacks were still printed. The script now prints markers
+   around ``check_setup``, and any line between them fails the corner (Tcl
+   tests with such a report and with one that lacks the markers).
+
 Limits of the flow's timing that we know of:
 
 - rst_n is taken as released by a CLKD register (input delay 0 to 2 ns from the

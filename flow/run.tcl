@@ -58,7 +58,24 @@ proc antenna_count {log} {
         "antenna violations"]
 }
 
+# check_setup -verbose prints nothing when every port has its delay, every
+# endpoint is timed and every register is clocked, so any line between its
+# markers is a hole in the constraints and voids the slacks.
+proc setup_clean {report} {
+    set lines [read_lines $report]
+    set begin [lsearch -all -exact $lines "check_setup begin"]
+    set end [lsearch -all -exact $lines "check_setup end"]
+    if {[llength $begin] != 1 || [llength $end] != 1 || [lindex $end 0] < [lindex $begin 0]} {
+        error "$report: check_setup did not run once"
+    }
+    set found [lrange $lines [expr {[lindex $begin 0] + 1}] [expr {[lindex $end 0] - 1}]]
+    if {[llength $found]} {
+        error "$report: check_setup found holes in the constraints:\n[join [lrange $found 0 9] \n]"
+    }
+}
+
 proc corner_slacks {report} {
+    setup_clean $report
     set setup [parse_number [only_value $report {^worst slack max (\S+)$} "setup slack"] "$report setup slack"]
     set hold [parse_number [only_value $report {^worst slack min (\S+)$} "hold slack"] "$report hold slack"]
     return [list $setup $hold]
@@ -132,7 +149,9 @@ proc time_corners {work} {
             [list read_sdc [file join $flow_dir constraint.sdc]] \
             [list read_spef [file join $results 6_final.spef]] \
             {set_cmd_units -time ns} \
+            {puts "check_setup begin"} \
             {check_setup -verbose} \
+            {puts "check_setup end"} \
             {report_worst_slack -max -digits 4} \
             {report_worst_slack -min -digits 4} \
             {report_checks -path_delay min_max -format full_clock_expanded -digits 4}] \n]

@@ -44,6 +44,10 @@ test flow_slacks_garbled {catch {flow eval [list corner_slacks $cases/flow_timin
 test flow_slacks_no_hold {catch {flow eval [list corner_slacks $cases/flow_timing_no_hold.rpt]}} 1
 test flow_slacks_twice {catch {flow eval [list corner_slacks $cases/flow_timing_twice.rpt]}} 1
 test flow_slacks_missing {catch {flow eval [list corner_slacks $cases/flow_no_such.rpt]}} 1
+# A port without its delay or an unconstrained endpoint voids the slacks, and
+# so does a report in which check_setup did not run.
+test flow_slacks_loose_constraints {catch {flow eval [list corner_slacks $cases/flow_timing_loose.rpt]}} 1
+test flow_slacks_no_setup_check {catch {flow eval [list corner_slacks $cases/flow_timing_no_check.rpt]}} 1
 
 # WORST CORNER
 # Setup is worst at the slow corner and hold at the fast one, so each order
