@@ -571,7 +571,7 @@ Deck               What it gives the model
 ``reset``          V1 and V2 of the whole modulator held in reset, per range
 =================  =========================================================
 
-Parameters and SNDR at each corner (the CI run of commit 3539e57, ``model``):
+Parameters and SNDR at each corner (the CI run of commit bed5461, ``model``):
 
 =============================  ===========  ===========  ===========
 Figure                         tt           ss_cold      ff_hot
@@ -589,6 +589,11 @@ SNDR, 5 uA, worse of the two   74.7 dB      75.1 dB      74.1 dB
 SNDR, 50 uA, worse of the two  76.2 dB      76.4 dB      75.4 dB
 =============================  ===========  ===========  ===========
 
+The comparator deck reads a hysteresis of -0.1, -0.3 and -0.1 mV at tt, ss_cold
+and ff_hot, one to three of its 0.1 mV ramp steps: the latch leans slightly
+towards the opposite of its last decision. The model takes the figure with its
+sign; against V2 swings of about 0.5 V it does not move the SNDR.
+
 The SNDR is the worse of 0.1 pF and 10 pF at IIN. A first tt run, made while the
 S2 conductance still counted R2 twice (below), gave 74.4 and 76.1 dB.
 
@@ -600,7 +605,7 @@ means was 0.568 %FS, at 0.1 FS in the 50 uA range (transistors 0.1051, model
 0.0994). The other nine points lie within 0.19 %FS. The difference at 0.1 FS is the
 transistors' own error at low input (0.59 %FS in ``make transfer``, the open
 input-range item), which the model does not show. The run took 241 s of wall time
-with 16 ngspice runs on 8 cores, and 323 s inside the CI run.
+with 16 ngspice runs on 8 cores, and 355 s inside the CI run of commit bed5461.
 
 The C2 fault (C2 drawn 18.15 um by 1.815 um) gives the model 0.072 pF for C2 and
 an SNDR of 60.9 dB (5 uA) and 61.1 dB (50 uA) at tt (run on a patched copy). In

@@ -31,7 +31,7 @@ blocks as schematics.
      - serious
      - Same sizing as R1; sizes are frozen only after the noise estimate at every corner
      - ``noise`` bench (.noise estimate, 5 uA range at midscale)
-     - Estimate: 151.3, 151.3 and 152.8 pA in all at tt, ss_cold and ff_hot (``make noise``; mirror 126.3 pA and DAC 83.3 pA at tt), against 220 pA. The ``model`` command runs the noise bench in both ranges at the same corner and feeds it to the model, whose SNDR is 74.1 dB at worst (5 uA, ff_hot, CI run of 3539e57).
+     - Estimate: 151.3, 151.3 and 152.8 pA in all at tt, ss_cold and ff_hot (``make noise``; mirror 126.3 pA and DAC 83.3 pA at tt), against 220 pA. The ``model`` command runs the noise bench in both ranges at the same corner and feeds it to the model, whose SNDR is 74.1 dB at worst (5 uA, ff_hot, CI run of bed5461).
    * - R3
      - Bias chain locks at zero input if b = 1 at power-up
      - serious
@@ -49,7 +49,7 @@ blocks as schematics.
      - serious
      - Agreement runs its transistor runs in parallel workers; faults aim at short benches
      - README records the wall time of each bench and of the whole run
-     - The ``agreement`` command runs its ten dc runs side by side, each in its own folder on one ngspice thread: 241 s alone and 323 s inside the CI run. The whole CI run took 50 min 7 s against the 30-minute aim, most of it in the planted faults (1857 s); that miss stands in signoff/pending (ci-time).
+     - The ``agreement`` command runs its ten dc runs side by side, each in its own folder on one ngspice thread: 241 s alone and 355 s inside the CI run of bed5461. That whole CI run took 60 min 33 s against the 30-minute aim, most of it in the planted faults (2377 s); that miss stands in signoff/pending (ci-time).
    * - R6
      - DAC edges follow the comparator's decision time
      - moderate
@@ -73,7 +73,7 @@ blocks as schematics.
      - moderate
      - BS comes from the retiming latch; the decimator samples on the falling edge
      - ``edges`` bench (BS delay); flow rows with an input delay of 0 to 50 ns
-     - BS follows CLKD by 35.1 to 45.6 ns at the corners (``edges``). The decimator samples BS on the falling edge; the flow's SDC gives BS 27 to 60 ns after the rising edge, and the flow rows give 189.9 ns of setup and 0.26 ns of hold slack with a 5 % derate (CI run of 3539e57). The decimator testbench also checks that BS is quiet for 200 ns before each falling CLKD edge.
+     - BS follows CLKD by 35.1 to 45.6 ns at the corners (``edges``). The decimator samples BS on the falling edge; the flow's SDC gives BS 27 to 60 ns after the rising edge, and the flow rows give 189.9 ns of setup and 0.26 ns of hold slack with a 5 % derate (CI run of bed5461). The decimator testbench also checks that BS is quiet for 200 ns before each falling CLKD edge.
    * - R10
      - Over-range input drives IIN to junction breakdown
      - moderate

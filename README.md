@@ -155,23 +155,21 @@ one `wakeup` run 13 s. One `model` run (one corner) took about 7 min 20 s with
 other runs sharing the machine: the block decks side by side (the `dacq` deck is
 the longest, 2 to 4 min), then four model runs of 133 120 clocks in Icarus side by
 side (about 30 s each alone). The `agreement` command took 241 s alone at tt and
-323 s inside the CI run (ten dc runs and the block decks side by side), the
-`flow` command 134 to 175 s alone and 349 s inside the CI run, and the `decimator`
+355 s inside the CI run (ten dc runs and the block decks side by side), the
+`flow` command 134 to 198 s alone and 351 s inside the CI run, and the `decimator`
 command about 25 s. `make datasheet` took 7 min 51 s.
 
-The whole CI run (`.ci/run` on a clean clone of commit 3539e57 with an empty HOME:
-the Tcl tests, the centroid check, then `signoff run` on both configurations) took
-50 min 7 s of wall time, against an aim of 30 minutes, and ended SIGNOFF PASS on
-both configurations. Of that, the modulator's rows took 1136 s and its three planted
-faults 1857 s (the 30-sample ratio at three corners with the wrong range switch,
-and the model at three corners with the short C2). The aim is missed, and the
-miss stands in `signoff/pending` (ci-time). A second run on commit 47484cd, which
-added the datasheet and its plots, took 50 min 12 s and also ended SIGNOFF PASS on
-both (rows 1179 s, faults 1819 s). A third run, with CI=true, on commit c54c9cc,
-which reuses the noise and dc benches in the model and agreement decks, took
-63 min 8 s and ended SIGNOFF PASS on both (rows 1486 s, faults 2288 s; the
-agreement command alone 482 s), so the run time moves by a quarter from one run to
-the next on this machine.
+The whole CI run (`.ci/run` with CI=true on a clean clone of commit bed5461 with an
+empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
+configurations) took 60 min 33 s of wall time, against an aim of 30 minutes, and
+ended SIGNOFF PASS on both configurations. Of that, the modulator's rows took
+1244 s (inside them the `model` command 9 min 10 s a corner, `agreement` 355 s and
+`flow` 351 s, side by side) and its three planted faults 2377 s (the 30-sample
+ratio at three corners with the wrong range switch, and the model at three
+corners with the short C2). The aim is missed, and the miss stands in
+`signoff/pending` (ci-time). Three earlier runs of the same benches, on commits
+that did not land, took 50 min 7 s, 50 min 12 s and 63 min 8 s, so the run time
+moves by a quarter from one run to the next on this machine.
 
 ## Tools
 
