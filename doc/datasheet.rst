@@ -308,7 +308,7 @@ of the ten input units on one centroid and the DAC units on another. It passes D
 (Magic and KLayout) and LVS, and every transistor figure above simulates its
 extracted netlist (``signoff run signoff/unit_array.toml`` in the same CI run). The
 range switches, loop capacitors, OTAs, bias, comparator and level shifters are
-not drawn yet.
+not drawn yet. The picture is drawn from the cell by ``make picture`` (KLayout).
 
 .. image:: unit_array.png
 

@@ -638,6 +638,13 @@ The datasheet target stopped at the transfer sweep
    make stopped before the plots. The target now ignores that status and the
    next step fails unless all 38 cases gave their bits.
 
+The layout picture showed an older cell
+   doc/unit_array.png had been drawn before the long range switches went into
+   the unit array, so it showed a cell 1000 by 619 pixels for one that is
+   293.9 um by 234.3 um. ``make datasheet`` redraws it through ``make picture``,
+   and the redrawn file (1000 by 805 pixels, the cell's own shape) is the one
+   committed now.
+
 Loop vectors vanish in ngspice control loops
    Each analysis opens a new plot, and vectors made by ``let`` before it are no
    longer found. Loop variables are shell variables (``foreach``, ``set``), and
