@@ -499,8 +499,9 @@ proc read_dacq {path} {
     if {[dict get $figures bit_errors] != 0} {
         error "$path: the comparator missed [dict get $figures bit_errors] bits of the pattern"
     }
-    return [dict create q_pulse [expr {[dict get $figures dq_0101_fc] * 1e-15}] \
-        q_pulse_pairs [expr {[dict get $figures dq_0011_fc] * 1e-15}]]
+    # The 0011 pattern is read as a check that the bench ran whole; the model takes the
+    # isolated pulses, which lose the charge of two edges each.
+    return [dict create q_pulse [expr {[dict get $figures dq_0101_fc] * 1e-15}]]
 }
 
 proc read_noise {directory} {
