@@ -2,7 +2,7 @@ CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit layout centroid picture signoff flow decimator edges noise overload loops mirrors dacq tone wakeup crossings transfer plots-tools datasheet clean
+.PHONY: all sim test unit layout centroid picture signoff flow decimator edges noise overload loops mirrors dacq tone wakeup step crossings transfer plots-tools datasheet waves clean
 
 all: test
 
@@ -51,7 +51,7 @@ flow:
 	tclsh flow/run.tcl
 
 # Records outside CI
-edges noise mirrors loops dacq tone wakeup: $(BUILT)
+edges noise mirrors loops dacq tone wakeup step: $(BUILT)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
 
 # Shortest bench of each block at the crossings of process, supply, temperature and passives
@@ -65,11 +65,11 @@ crossings: $(BUILT)
 	done; done
 	grep -h '^row' build/crossings/*.txt
 
-# Bitstream mean over the input range at typical, both ranges
-TRANSFER_LEVELS := 0.05,0.1,0.15,0.2,0.25,0.3,0.37,0.4,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.8,0.85,0.9,0.95
+# Bitstream mean over the input range at typical, both ranges, RSTN released at a falling CLK edge
+TRANSFER_LEVELS := 0.01,0.02,0.05,0.1,0.15,0.2,0.25,0.3,0.37,0.4,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.8,0.85,0.9,0.95
 
 transfer: $(BUILT)
-	signoff sim $(CONFIG) dc --corner tt --at level=$(TRANSFER_LEVELS)
+	signoff sim $(CONFIG) dc --corner tt --at level=$(TRANSFER_LEVELS) --at lead=2.5e-7
 
 overload: $(BUILT)
 	signoff sim $(CONFIG) overload --corner tt --at overload=1
@@ -92,15 +92,29 @@ datasheet: plots-tools $(BUILT) picture
 	mkdir -p $(DATASHEET)
 	signoff sim $(CONFIG) model --corner tt --out $(DATASHEET)/model
 	signoff sim $(CONFIG) wakeup --corner tt --out $(DATASHEET)/wakeup
-	@# The sweep takes dc_error_tone_ends outside its levels, where it misses at 0.05 FS, so
-	@# signoff's status is not used; the next step fails unless all 38 cases gave their bits.
-	-signoff sim $(CONFIG) dc --corner tt --at level=$(TRANSFER_LEVELS) --out $(DATASHEET)/transfer
-	tclsh tools/datasheet.tcl transfer $(DATASHEET)/transfer/spec/dc $(DATASHEET)/transfer.txt 38
+	@# The sweep takes the dc rows outside their own levels, where a row can miss, so
+	@# signoff's status is not used; the next step fails unless all 42 cases gave their bits.
+	-signoff sim $(CONFIG) dc --corner tt --at level=$(TRANSFER_LEVELS) --at lead=2.5e-7 --out $(DATASHEET)/transfer
+	tclsh tools/datasheet.tcl transfer $(DATASHEET)/transfer/spec/dc $(DATASHEET)/transfer.txt 42
 	tclsh tools/datasheet.tcl wakeup $(DATASHEET)/wakeup/spec/wakeup/tt/wakeup_wave.txt $(DATASHEET)/wakeup.txt
 	gnuplot -e "input='$(DATASHEET)/model/spec/model/tt/spectrum_0_10p.txt'; output='doc/spectrum_low.png'; range_name='5 uA range, 10 pF at IIN'; run='signoff sim model --corner tt, $(RUN_DATE)'" doc/plots/spectrum.gp
 	gnuplot -e "input='$(DATASHEET)/model/spec/model/tt/spectrum_1_10p.txt'; output='doc/spectrum_high.png'; range_name='50 uA range, 10 pF at IIN'; run='signoff sim model --corner tt, $(RUN_DATE)'" doc/plots/spectrum.gp
-	gnuplot -e "input='$(DATASHEET)/transfer.txt'; output='doc/transfer.png'; run='make datasheet: signoff sim dc --corner tt at 19 levels, $(RUN_DATE)'" doc/plots/transfer.gp
-	gnuplot -e "input='$(DATASHEET)/wakeup.txt'; output='doc/wakeup.png'; ylabel='V, or uA for dac1'; run='signoff sim wakeup --corner tt, 0.37 FS, 5 uA range, $(RUN_DATE)'" doc/plots/wakeup.gp
+	gnuplot -e "input='$(DATASHEET)/transfer.txt'; output='doc/transfer.png'; run='make datasheet: signoff sim dc --corner tt at 21 levels, $(RUN_DATE)'" doc/plots/transfer.gp
+	gnuplot -e "input='$(DATASHEET)/wakeup.txt'; output='doc/wakeup.png'; ylabel='V, or uA for dac1'; run='signoff sim wakeup --corner tt, 0.37 FS, 5 uA range, $(RUN_DATE)'" doc/plots/waves.gp
+
+# Loop nodes at ss_cold, 50 uA range: the release at 0.02 FS, and the step from 0.9 to 0.05 FS
+# and back. Each signoff sim must come down to one case, or the conversion refuses the files.
+WAVES := build/waves
+
+waves: plots-tools $(BUILT)
+	rm -rf $(WAVES)
+	mkdir -p $(WAVES)
+	-signoff sim $(CONFIG) dc --corner ss_cold --at level=0.02 --at range=1 --at lead=2.5e-7 --at wave=1 --out $(WAVES)/release
+	-signoff sim $(CONFIG) step --corner ss_cold --at range=1 --at wave=1 --out $(WAVES)/step
+	tclsh tools/datasheet.tcl loop $(WAVES)/release/spec/dc/*/dc_wave.txt $(WAVES)/release.txt 11 60
+	tclsh tools/datasheet.tcl loop $(WAVES)/step/spec/step/*/dc_wave.txt $(WAVES)/step.txt 58 158
+	gnuplot -e "input='$(WAVES)/release.txt'; output='doc/release_ss_cold.png'; title='RSTN release at 12 us, 0.02 FS, 50 uA range, ss_cold'; run='make waves: signoff sim dc --corner ss_cold, $(RUN_DATE)'" doc/plots/waves.gp
+	gnuplot -e "input='$(WAVES)/step.txt'; output='doc/step_ss_cold.png'; title='IIN from 0.9 to 0.05 FS at 60.4 us and back at 108.9 us, 50 uA range, ss_cold'; run='make waves: signoff sim step --corner ss_cold, $(RUN_DATE)'" doc/plots/waves.gp
 
 clean:
 	rm -rf build

@@ -5,9 +5,16 @@
 .param ramp=4u
 .param overload=0
 .param release=12u
+.param lead=250n
 .param hold={1n+overload*(release+18u-ramp)}
-.param first={release+0.25u+overload*20u}
+.param first={release+lead+overload*20u}
 .param period=500n
+.param step=0
+.param step_level=0.05
+.param step_low={level+step*(step_level-level)}
+.param step_down={first+96.25*period}
+.param step_up={first+193.25*period}
+.param wave=0
 .param start_current={level*fullscale+overload*(2-level)*fullscale}
 .param sink=0
 .param sink_gate=1.252
@@ -28,7 +35,9 @@ vvcm vcm_src 0 pwl(0 0 {ramp} 1.30)
 rvcm vcm_src vcm 100
 
 * NORTON SOURCES, RAMPED WITH VDDA
-isig 0 iin_src pwl(0 0 {ramp} {start_current} {ramp+hold} {start_current} {ramp+hold+100n} {level*fullscale})
+isig 0 iin_src pwl(0 0 {ramp} {start_current} {ramp+hold} {start_current} {ramp+hold+100n} {level*fullscale}
++ {step_down} {level*fullscale} {step_down+100n} {step_low*fullscale}
++ {step_up} {step_low*fullscale} {step_up+100n} {level*fullscale})
 rsig iin_src 0 100meg
 csig iin_src 0 1p
 vinmeas iin_src iin 0
@@ -48,6 +57,8 @@ xsink iref_src sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9
 vrangeflag range_flag 0 {range}
 vvdddflag vddd_flag 0 {vddd}
 vfirstflag first_flag 0 {first}
+vstepflag step_flag 0 {step}
+vwaveflag wave_flag 0 {wave}
 
 * DEVICE UNDER TEST
 .include spice/mirror_array.spice
@@ -66,10 +77,10 @@ cclkd clkd 0 20f
 * The step limit sits just under the 2 ns output step. With the loop quiet before the first clock,
 * steps of exactly 2 ns landed under an attosecond short of the clock breakpoint, and ngspice stopped with
 * "timestep too small".
-.tran 2n {first+96*period+50n} 0 1.999n
+.tran 2n {first+(96+194*step)*period+50n} 0 1.999n
 
 .control
-save v(range_flag) v(vddd_flag) v(first_flag) v(iin) v(vdda) v(bs) v(clk) i(vinmeas) i(vrefmeas) i(vddameas) v(xdut.s1) v(xdut.s2) v(xdut.v1) v(xdut.v2) v(vcm)
+save v(range_flag) v(vddd_flag) v(first_flag) v(step_flag) v(wave_flag) v(rstn) v(xdut.b) v(iin) v(vdda) v(bs) v(clk) i(vinmeas) i(vrefmeas) i(vddameas) v(xdut.s1) v(xdut.s2) v(xdut.v1) v(xdut.v2) v(vcm)
 run
 let first = v(first_flag)[0]
 let period = 500n
@@ -95,6 +106,13 @@ echo "idd_ma = $&idd_ma"
 echo "s1_dev_mv = $&s1_dev_mv"
 echo "s2_dev_mv = $&s2_dev_mv"
 
+* LOOP NODES FOR PLOTS
+if v(wave_flag)[0] > 0.5
+  set wr_singlescale
+  set wr_vecnames
+  wrdata dc_wave.txt v(xdut.v1) v(xdut.v2) v(xdut.s1) v(xdut.s2) v(xdut.b) v(rstn)
+end
+
 * BITSTREAM AT THE FALLING CLK EDGES
 let range_value = v(range_flag)[0]
 let vddd_value = v(vddd_flag)[0]
@@ -109,6 +127,45 @@ while bit_index < 64
   meas tran bsv find v(bs) at=$&sample
   echo "bit $&bit_index $&bsv" >> dc.txt
   let bit_index = bit_index + 1
+end
+
+* STEPS
+* With step=1 the input falls to step_level 96 clocks after the first edge and comes back 97
+* clocks later. Each step gets 32 settling clocks after the next rising edge and a window of its
+* own in the format of dc.txt; the V1 and V2 extremes run from the step to the end of its window.
+if v(step_flag)[0] > 0.5
+  let window = 1
+  while window < 3
+    if window = 1
+      set name = down
+      set file = step_down.txt
+    else
+      set name = up
+      set file = step_up.txt
+    end
+    let step_time = first + (96.25 + 97 * (window - 1)) * period
+    let start = first + (129 + 97 * (window - 1)) * period
+    let stop = start + 64 * period
+    meas tran iin_window avg i(vinmeas) from=$&start to=$&stop
+    meas tran iref_window avg i(vrefmeas) from=$&start to=$&stop
+    meas tran v1_min_{$name} min v(xdut.v1) from=$&step_time to=$&stop
+    meas tran v1_max_{$name} max v(xdut.v1) from=$&step_time to=$&stop
+    meas tran v2_min_{$name} min v(xdut.v2) from=$&step_time to=$&stop
+    meas tran v2_max_{$name} max v(xdut.v2) from=$&step_time to=$&stop
+    echo "# written by bench/dc.spice" > $file
+    echo "range $&range_value" >> $file
+    echo "vddd $&vddd_value" >> $file
+    echo "iin $&iin_window" >> $file
+    echo "iref $&iref_window" >> $file
+    let bit_index = 0
+    while bit_index < 64
+      let sample = start + bit_index * period + period / 2 + 1n
+      meas tran bsv find v(bs) at=$&sample
+      echo "bit $&bit_index $&bsv" >> $file
+      let bit_index = bit_index + 1
+    end
+    let window = window + 1
+  end
 end
 .endc
 .end

@@ -35,3 +35,20 @@ test datasheet_wakeup_columns {
 test datasheet_wakeup_missing {
     catch {datasheet_library eval [list wakeup_table $cases/no_such_file.txt 4 16]}
 } 1
+
+# LOOP NODES
+# Rows every 1 us; the window from 10 to 20 us keeps eleven rows, and every second of them six.
+test datasheet_loop_header {
+    lindex [split [datasheet_library eval [list loop_table $cases/datasheet_loop.txt 1 10 20]] \n] 0
+} {time_us v1_v v2_v s1_v s2_v b_v rstn_v}
+test datasheet_loop_window {
+    set lines [split [string trim [datasheet_library eval [list loop_table $cases/datasheet_loop.txt 2 10 20]]] \n]
+    list [llength $lines] [lindex $lines 1] [lindex $lines end]
+} {7 {10.0000 1.2 1.5 1.3 1.3 3.3 0} {20.0000 1.1 1.7 1.3 1.3 3.3 3.3}}
+test datasheet_loop_wakeup_file {
+    catch {datasheet_library eval [list loop_table $cases/datasheet_wakeup.txt 1 0 16]}
+} 1
+test datasheet_loop_empty_window {
+    catch {datasheet_library eval [list loop_table $cases/datasheet_loop.txt 1 40 50]}
+} 1
+test datasheet_loop_arguments {refusal [run datasheet loop $cases/datasheet_loop.txt build/loop.txt 10]} refused

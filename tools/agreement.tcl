@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 source [file join [file dirname [file normalize [info script]]] dcmeasure.tcl]
 
-set agreement_levels {0.1 0.3 0.5 0.7 0.9}
+set agreement_levels {0.05 0.1 0.3 0.5 0.7 0.9}
 
 # The dc bench with its range and level set, run as it stands otherwise.
 proc dc_deck {range level} {

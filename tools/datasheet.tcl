@@ -29,17 +29,16 @@ proc transfer_table {folder {count 0}} {
     return [join $lines \n]\n
 }
 
-# WAKE-UP
-# The wakeup bench's wrdata file, one time column and named vectors, thinned to every STEP-th
-# row up to LIMIT_US and put in microseconds under short names.
-proc wakeup_table {path step limit_us} {
+# WAVEFORMS
+# A bench's wrdata file, one time column and the named vectors, thinned to every STEP-th row from
+# FROM_US to TO_US and put in microseconds under the short names of COLUMNS.
+proc wave_table {path names columns step from_us to_us} {
     set rows [read_lines $path]
     set header [regexp -all -inline {\S+} [lindex $rows 0]]
-    set names {time v(iref) v(xdut.ib) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) dac1_ua}
     if {$header ne $names} {
         error "$path: columns '$header', expected '$names'"
     }
-    set lines [list "time_us iref_v ib_v vbp_v vbpc_v vbnc_v vbn_v dac1_ua"]
+    set lines [list [join $columns " "]]
     set index 0
     foreach text [lrange $rows 1 end] {
         set fields [regexp -all -inline {\S+} $text]
@@ -50,8 +49,11 @@ proc wakeup_table {path step limit_us} {
             error "$path: row [expr {$index + 2}] has [llength $fields] values"
         }
         set time_us [expr {1e6 * [parse_number [lindex $fields 0] $path]}]
-        if {$time_us > $limit_us} {
+        if {$time_us > $to_us} {
             break
+        }
+        if {$time_us < $from_us} {
+            continue
         }
         if {$index % $step == 0} {
             set values [list [format %.4f $time_us]]
@@ -68,15 +70,36 @@ proc wakeup_table {path step limit_us} {
     return [join $lines \n]\n
 }
 
+# The wakeup bench's bias lines and DAC1 current from the start of the supply ramp.
+proc wakeup_table {path step limit_us} {
+    return [wave_table $path \
+        {time v(iref) v(xdut.ib) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) dac1_ua} \
+        {time_us iref_v ib_v vbp_v vbpc_v vbnc_v vbn_v dac1_ua} $step 0 $limit_us]
+}
+
+# The loop nodes of a dc run written with wave=1.
+proc loop_table {path step from_us to_us} {
+    return [wave_table $path \
+        {time v(xdut.v1) v(xdut.v2) v(xdut.s1) v(xdut.s2) v(xdut.b) v(rstn)} \
+        {time_us v1_v v2_v s1_v s2_v b_v rstn_v} $step $from_us $to_us]
+}
+
 proc datasheet_main {arguments} {
-    lassign $arguments kind input output expected
-    if {[llength $arguments] ni {3 4} || $kind ni {transfer wakeup}} {
-        error "usage: datasheet.tcl transfer|wakeup INPUT OUTPUT ?CASES?"
+    lassign $arguments kind input output expected to_us
+    set counts [dict create transfer {3 4} wakeup 3 loop 5]
+    if {![dict exists $counts $kind] || [llength $arguments] ni [dict get $counts $kind]} {
+        error "usage: datasheet.tcl transfer INPUT OUTPUT ?CASES?, wakeup INPUT OUTPUT or loop INPUT OUTPUT FROM_US TO_US"
     }
-    if {$kind eq "transfer"} {
-        set text [transfer_table $input [expr {$expected eq "" ? 0 : [parse_number $expected cases]}]]
-    } else {
-        set text [wakeup_table $input 5 16]
+    switch -- $kind {
+        transfer {
+            set text [transfer_table $input [expr {$expected eq "" ? 0 : [parse_number $expected cases]}]]
+        }
+        wakeup {
+            set text [wakeup_table $input 5 16]
+        }
+        loop {
+            set text [loop_table $input 5 [parse_number $expected from_us] [parse_number $to_us to_us]]
+        }
     }
     set channel [open $output w]
     puts -nonewline $channel $text
