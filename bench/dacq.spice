@@ -52,7 +52,7 @@ vcountflag count_flag 0 {count}
 * DEVICES UNDER TEST
 .include spice/mirror_array.spice
 xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
+xbias ib vbp vbpc vbnc vbn vdda 0 bias
 xcmp vin vref clk rstn b bb vdda 0 comparator
 xshift b bs vdda vddd 0 level_shifter
 cbs bs 0 20f

@@ -23,7 +23,7 @@ rsense iin_sense 0 100meg
 csense iin_sense 0 1p
 
 * BIAS FOR THE INPUT STAGES
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
+xbias ib vbp vbpc vbnc vbn vdda 0 bias
 
 * PROBES AT THE CASCODE GATES
 * Voltage and current injection (Tian) between the diode node and the cascode gate.

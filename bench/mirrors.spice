@@ -23,7 +23,7 @@ vref iref iref_n 0
 
 .include spice/mirror_array.spice
 xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
+xbias ib vbp vbpc vbnc vbn vdda 0 bias
 
 .control
 op

@@ -21,7 +21,7 @@ cref iref 0 1p
 
 .include spice/mirror_array.spice
 xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
+xbias ib vbp vbpc vbnc vbn vdda 0 bias
 
 * OUTPUT CURRENT AS A VOLTAGE
 * One volt for each ampere into S1, so that .noise integrates the output current in A^2.

@@ -36,8 +36,7 @@ vsenseiref iref irefnorton 0
 * MIRROR ARRAY AND BIAS
 xarray iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
 vsenseib ib ibbias 0
-xbias ibbias centre vbp vbpc vbnc vbn vddabias 0 bias
-vsensecentre s2 centre 0
+xbias ibbias vbp vbpc vbnc vbn vddabias 0 bias
 
 * INTEGRATOR 1, BROKEN AT THE OTA INPUT
 xint1 s1 sense1 v1 vcm rstn vbp vbpc vbnc vbn vddaota1 0 integrator1
@@ -63,13 +62,13 @@ vgmin gmin vcm dc 0 ac 1
 vgmout gmout 0 1.3
 
 .control
-save v(vdda) v(v1) v(s1) v(sense1) v(xint1.xota.tail) vprobe#branch vgmout#branch vsupplyota1#branch vsupplyota2#branch vsupplybias#branch vsensecentre#branch vsenseib#branch vsenseiin#branch vsenseiref#branch
+save v(vdda) v(v1) v(s1) v(sense1) v(xint1.xota.tail) vprobe#branch vgmout#branch vsupplyota1#branch vsupplyota2#branch vsupplybias#branch @m.xarray.xdac.xcentre.msky130_fd_pr__nfet_g5v0d10v5[id] vsenseib#branch vsenseiin#branch vsenseiref#branch
 op
 let ota1_ua = vsupplyota1#branch*1e6
 let ota2_ua = vsupplyota2#branch*1e6
 let bias_ua = vsupplybias#branch*1e6
 let ib_ua = vsenseib#branch*1e6
-let centre_ua = vsensecentre#branch*1e6
+let centre_ua = @m.xarray.xdac.xcentre.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
 let iin_ua = vsenseiin#branch*1e6
 let iref_ua = vsenseiref#branch*1e6
 let tail_vsd = v(vdda) - v(xint1.xota.tail)

@@ -34,8 +34,7 @@ ciref iref 0 1p
 * MIRROR ARRAY AND BIAS
 xarray iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
 vsenseib ib ibbias 0
-xbias ibbias centre vbp vbpc vbnc vbn vddabias 0 bias
-vsensecentre s2 centre 0
+xbias ibbias vbp vbpc vbnc vbn vddabias 0 bias
 
 * INTEGRATOR 1
 xint1 s1 s1 v1 vcm rstn vbp vbpc vbnc vbn vddaota1 0 integrator1
@@ -54,13 +53,13 @@ lhold1 v1 s1 1t
 lhold2 v2 s2 1t
 
 .control
-save v(vdda) v(v2) v(s2) v(sense2) v(xint2.xota.tail) vprobe#branch vsupplyota1#branch vsupplyota2#branch vsupplybias#branch vsensecentre#branch vsenseib#branch
+save v(vdda) v(v2) v(s2) v(sense2) v(xint2.xota.tail) vprobe#branch vsupplyota1#branch vsupplyota2#branch vsupplybias#branch @m.xarray.xdac.xcentre.msky130_fd_pr__nfet_g5v0d10v5[id] vsenseib#branch
 op
 let ota1_ua = vsupplyota1#branch*1e6
 let ota2_ua = vsupplyota2#branch*1e6
 let bias_ua = vsupplybias#branch*1e6
 let ib_ua = vsenseib#branch*1e6
-let centre_ua = vsensecentre#branch*1e6
+let centre_ua = @m.xarray.xdac.xcentre.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
 let tail_vsd = v(vdda) - v(xint2.xota.tail)
 let v2_v = v(v2)
 echo "ota1_ua = $&ota1_ua"

@@ -29,7 +29,7 @@ vref iref iref_n 0
 * MIRROR ARRAY, DAC DUMPED INTO VCM, AND ITS BIAS
 .include spice/mirror_array.spice
 xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
+xbias ib vbp vbpc vbnc vbn vdda 0 bias
 
 * Harmonics of a few tens of pA need Gear and a tight tolerance, since trapezoidal
 * ringing at the timepoints is larger than the distortion.

@@ -57,7 +57,7 @@ cclkd clkd 0 20f
 .tran 2n {ramp+span}
 
 .control
-save v(ramp_flag) v(span_flag) v(window_flag) v(iref) i(vrefmeas) i(vddameas) i(vvcmmeas) v(xdut.ib) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) @m.xdut.xbias.xcentre5.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(ramp_flag) v(span_flag) v(window_flag) v(iref) i(vrefmeas) i(vddameas) i(vvcmmeas) v(xdut.ib) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) @m.xdut.xarray.xdac.xcentre.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
 
 * WAVEFORM FOR THE DATASHEET
@@ -74,7 +74,7 @@ let from = stop - v(window_flag)[0]
 * The DAC1 output is the current that RSTN dumps into VCM. The centring sink is read as the
 * current of its lowest device.
 let dac = -i(vvcmmeas)
-let centre = @m.xdut.xbias.xcentre5.msky130_fd_pr__nfet_g5v0d10v5[id]
+let centre = @m.xdut.xarray.xdac.xcentre.msky130_fd_pr__nfet_g5v0d10v5[id]
 meas tran dac_final avg dac from=$&from to=$&stop
 meas tran centre_final avg centre from=$&from to=$&stop
 meas tran iref_v avg v(iref) from=$&from to=$&stop

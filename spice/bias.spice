@@ -1,4 +1,4 @@
-.subckt bias ib isink vbp vbpc vbnc vbn vdda vss
+.subckt bias ib vbp vbpc vbnc vbn vdda vss
 
 * INPUT DIODE
 xdiode ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 ; 5 uA at the folding sink density
@@ -20,13 +20,5 @@ xncdiode vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd
 * P CASCODE GATE
 xpcpull vbpc ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 ; 2.5 uA
 xpcdiode vbpc vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 ; strong inversion near its zero temperature point, sets 0.4 to 0.6 V on the mirror
-
-* CENTRING SINK
-* The five devices in series act as one long device, so the 0.2 uA sink tracks ib.
-xcentre1 isink ib centre1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-xcentre2 centre1 ib centre2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-xcentre3 centre2 ib centre3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-xcentre4 centre3 ib centre4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-xcentre5 centre4 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 
 .ends bias

@@ -4,9 +4,19 @@
 xs1 s1 bb out out sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 $ b=1 into S1, well on source avoids body effect
 xd1 vcm b out out sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 $ b=0 dumped into VCM
 
-* DAC2 STEERING
-xs2 s2 b out2 out2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ b=0 into S2
-xd2 vcm bb out2 out2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ b=1 dumped into VCM
+* DAC2
+xdac2 dac2 gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ identical to one half of the out2 tap
+xs2 s2 b dac2 dac2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ b=0 into S2
+xd2 vcm bb dac2 dac2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ b=1 dumped into VCM
+
+* CENTRING SINK
+* The out2 tap carries twice DAC2 into a diode of four units, and one more unit sinks from S2,
+* so the sink is half of DAC2 by device count and V1 sits at VCM at midscale in every corner.
+xcentrediode1 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ 20 um^2 in strong inversion, so the diode sits near 1 V, close to S2, and the ratio holds to 1.5 % (1 sigma)
+xcentrediode2 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
+xcentrediode3 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
+xcentrediode4 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
+xcentre s2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ same unit, its drain at S2 sits 0.2 to 0.4 V above the diode, so it is saturated
 
 * WAKE-UP KICK
 * While RSTN is low, the kick pulls IREF down whenever the input unit's drain sits well above the

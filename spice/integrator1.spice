@@ -4,10 +4,16 @@
 xota vcm sense1 v1 vbp vbpc vbnc vbn vdda vss ota k=6.4 ; 160 uA, for gm above 0.74 mS at ff_hot
 
 * C1
-xc1a s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 ; four plates of 1.56 pF make 6.25 pF
+* Eight plates of the 27.8 um size used for 6.25 pF make exactly twice that, perimeter term included,
+* so the halved DAC2 leaves the noise transfer function unchanged.
+xc1a s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 ; 1.56 pF each, 12.5 pF in all
 xc1b s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
 xc1c s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
 xc1d s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
+xc1e s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
+xc1f s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
+xc1g s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
+xc1h s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
 
 * COMPENSATION
 xccomp v1 vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 ; 3 pF holds the crossover near 35 MHz, for phase margin at ff_hot

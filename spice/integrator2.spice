@@ -16,7 +16,8 @@ xr2j r2i s2 vss sky130_fd_pr__res_high_po w=0.35 l=149.8
 xota vcm sense2 v2 vbp vbpc vbnc vbn vdda vss ota k=1 ; 25 uA
 
 * C2
-xc2 s2 v2 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=18.15 ; 0.67 pF
+xc2a s2 v2 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=18.15 ; two plates of 0.67 pF, 1.34 pF in all
+xc2b s2 v2 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=18.15
 
 * COMPENSATION
 xccomp v2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF for phase margin, also damps comparator kickback

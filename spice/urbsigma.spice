@@ -4,7 +4,7 @@
 xarray iin iref s1 s2 vcm range b bb ib rstn vdda vss mirror_array
 
 * BIAS
-xbias ib s2 vbp vbpc vbnc vbn vdda vss bias
+xbias ib vbp vbpc vbnc vbn vdda vss bias
 
 * INTEGRATORS
 xint1 s1 s1 v1 vcm rstn vbp vbpc vbnc vbn vdda vss integrator1

@@ -24,7 +24,7 @@ cref iref 0 1p
 
 * MODULATOR WITHOUT ITS QUANTISER
 xarray iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
-xbias ib s2 vbp vbpc vbnc vbn vdda 0 bias
+xbias ib vbp vbpc vbnc vbn vdda 0 bias
 xint1 s1 s1 v1 vcm rstn vbp vbpc vbnc vbn vdda 0 integrator1
 xint2 v1 s2 s2 v2 vcm rstn vbp vbpc vbnc vbn vdda 0 integrator2
 
