@@ -93,6 +93,10 @@ meas tran v1_min min v(xdut.v1) from=$&start to=$&stop
 meas tran v1_max max v(xdut.v1) from=$&start to=$&stop
 meas tran v2_min min v(xdut.v2) from=$&start to=$&stop
 meas tran v2_max max v(xdut.v2) from=$&start to=$&stop
+meas tran v1_min_release min v(xdut.v1) from=$&first to=$&stop
+meas tran v1_max_release max v(xdut.v1) from=$&first to=$&stop
+meas tran v2_min_release min v(xdut.v2) from=$&first to=$&stop
+meas tran v2_max_release max v(xdut.v2) from=$&first to=$&stop
 let s1_error = abs(v(xdut.s1) - v(vcm))
 let s2_error = abs(v(xdut.s2) - v(vcm))
 meas tran s1_dev max s1_error from=$&start to=$&stop
