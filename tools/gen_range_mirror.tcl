@@ -75,7 +75,7 @@ foreach width $switched_mos {
 puts "xcm compensation gate $mim w=$switched_mim l=$switched_mim \$ with the pfets, charge null of the 50 uA range"
 puts "* The switched part sits on H in the 50 uA range and is shorted onto G in the 5 uA"
 puts "* range, so that no node of it floats."
-puts "xss h rangeb compensation vdda [device $pfet 10 1] \$ a few kOhm against 15 pF"
+puts "xss h rangeb compensation h [device $pfet 10 1] \$ a few kOhm against 15 pF, n-well on H against body effect"
 puts "xsr compensation rangeb gate vss $gate_switch"
 puts ""
 puts "* WELL LOAD ESTIMATES"
