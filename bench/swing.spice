@@ -15,8 +15,8 @@ rclk clkpin clk 50
 vrange range 0 0
 
 * STEERING STATE
-* DAC1 is held on S1 (b = 1), so OTA1 sources the 3 uA between DAC1 and the input, the current
-* that C1 carries in regulation. DAC2 is dumped into VCM and the centring sink pulls on S2.
+* DAC1 is held on S1 (b = 1), so OTA1 sinks the 3.15 uA by which DAC1 exceeds the input, as it
+* does through C1 while b = 1. DAC2 is dumped into VCM and the centring sink pulls on S2.
 vb b 0 {vdd}
 vbb bb 0 0
 

@@ -12,7 +12,7 @@ xd2 vcm bb dac2 dac2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 
 * CENTRING SINK
 * The out2 tap carries twice DAC2 into a diode of four units, and one more unit sinks from S2,
 * so the sink is half of DAC2 by device count and V1 sits at VCM at midscale in every corner.
-xcentrediode1 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ 20 um^2 in strong inversion, so the diode sits near 1 V, close to S2, and the ratio holds to 1.5 % (1 sigma)
+xcentrediode1 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ strongly inverted near 1 V, close to S2, and 20 um^2 hold the ratio to 1.5 % sigma
 xcentrediode2 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 xcentrediode3 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 xcentrediode4 out2 out2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
