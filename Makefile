@@ -2,7 +2,7 @@ CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit layout centroid picture signoff flow decimator edges noise overload loops mirrors dacq tone wakeup step crossings transfer plots-tools datasheet waves clean
+.PHONY: all sim test unit layout centroid picture signoff flow decimator edges noise overload loops mirrors dacq tone wakeup step swing crossings transfer plots-tools datasheet waves clean
 
 all: test
 
@@ -51,7 +51,7 @@ flow:
 	tclsh flow/run.tcl
 
 # Records outside CI
-edges noise mirrors loops dacq tone wakeup step: $(BUILT)
+edges noise mirrors loops dacq tone wakeup step swing: $(BUILT)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
 
 # Shortest bench of each block at the crossings of process, supply, temperature and passives

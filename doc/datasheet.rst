@@ -33,7 +33,9 @@ VCM      input      analog              summing-node bias, 1.30 V, decoupled on 
 CLK      input      VDDA logic          2 MHz; the rising edge samples the loop
 RSTN     input      VDDA logic          low forces b = 0, shorts C1 and C2 and starts
                                         the bias chain; hold low through power-up and
-                                        for 8 us after VDDA and IREF are valid
+                                        for 8 us after VDDA and IREF are valid;
+                                        asynchronous, released inside the IP at the
+                                        next rising CLK edge
 RANGE    input      VDDA logic, static  low 5 uA, high 50 uA full scale
 BS       output     VDDD logic          bitstream, 1 while DAC1 feeds the first
                                         integrator; changes tr after a rising CLK edge
@@ -70,8 +72,18 @@ must be held low through the supply ramp. While RSTN is low the DAC current flow
 into VCM, both integrators are shorted and a kick current charges the DAC's gate
 line. The wake-up time, from VDDA and IREF valid to DAC1 within 0.1 % and every
 bias line settled, is 2.9 us at tt and 4.65 us at worst (ss_cold), so RSTN
-is specified to stay low 8 us after VDDA and IREF are valid. The first clock after
-the release gives a valid bit. The figure below shows the bias lines and the DAC1
+is specified to stay low 8 us after VDDA and IREF are valid.
+
+RSTN may rise at any phase of CLK. A flop clocked by CLK releases the loop at the
+next rising edge, so b stays 0 until tr after that edge and the first DAC pulse
+carries the first decision taken with the integrators free. From 0.1 FS up, the
+64-clock mean 32 clocks after the release is within 0.4 %FS (``make transfer``).
+Below that the range mirror reaches its operating point slowly at light load: at
+0.05 FS in the 50 uA range the first 96 clocks read 4.9 %FS low at ss_cold (0.46
+and 0.37 %FS at tt and ff_hot), and a release 40 us after the supply ramp reads
+the same level within 0.4 %FS at tt. This is an open item.
+
+The figure below shows the bias lines and the DAC1
 current during and after a 4 us supply ramp at tt. DAC1 is read as the current
 into the VCM pin, which during the ramp also charges the on-chip decoupling
 (about -3.3 uA), and the spikes near 2.5 us are the kick.
@@ -89,6 +101,22 @@ within the 32 settling clocks, and the error reaches 0.59 %FS at 0.1 FS and
 4.4 %FS at 0.05 FS in the 50 uA range. That low end is an open item.
 
 .. image:: transfer.png
+
+Steps
+-----
+
+The step bench drops the input from 0.9 to 0.05 FS in 100 ns and raises it again
+97 clocks later. 32 clocks after each step the 64-clock mean is within 1.89 %FS
+(step down, ff_hot, 50 uA range) and 0.44 %FS (step up) at every corner, and V1
+and V2 stay inside their swings. The figure shows the loop nodes at ss_cold in
+the 50 uA range (``make waves``).
+
+.. image:: step_ss_cold.png
+
+After a release at 0.02 FS at ss_cold the range mirror has not woken within the
+window, so V1 rests after two DAC pulses and V2 climbs to its rail (open item):
+
+.. image:: release_ss_cold.png
 
 Performance
 -----------
@@ -110,18 +138,43 @@ the specification's.
      - Source
    * - DC error at 0.37 FS, typical, both ranges
      - 1 %FS
-     - 0.194 %FS
-     - tt, 5 uA
+     - 0.029 %FS
+     - tt, 50 uA
      - transistors
    * - DC error at 0.37 FS, every corner, both ranges
      - 2 %FS
-     - 0.194 %FS
-     - tt, 5 uA
+     - 0.211 %FS
+     - ss_cold, 50 uA
      - transistors
    * - DC error at 0.25 and 0.75 FS (project)
      - 2 %FS
-     - 0.137 %FS
-     - ff_hot, 0.75 FS, 5 uA
+     - 0.135 %FS
+     - ff_hot, 0.25 FS, 5 uA
+     - transistors
+   * - DC error at 0.95 FS (project)
+     - 2 %FS
+     - 0.350 %FS
+     - ss_cold, 50 uA
+     - transistors
+   * - DC error at 0.02 and 0.05 FS, three release phases (project)
+     - 2 %FS
+     - 4.94 %FS, missed
+     - ss_cold, 0.05 FS, 50 uA
+     - transistors
+   * - Step from 0.9 to 0.05 FS and back, error 32 clocks after the step (project)
+     - 2 %FS
+     - 1.89 %FS
+     - ff_hot, step down, 50 uA
+     - transistors
+   * - V1 and V2 within their swings less 50 mV from the release, 0.02 to 0.95 FS (project)
+     - 0.58 to 2.37 V, 0.49 to 2.68 V
+     - V2 3.03 V, missed
+     - ss_cold, 0.02 FS
+     - transistors
+   * - V1 and V2 within their swings less 50 mV after the steps (project)
+     - 0.58 to 2.37 V, 0.49 to 2.68 V
+     - V2 2.75 V, missed
+     - ff_hot, step down, 50 uA
      - transistors
    * - Start-up at zero input from the wrong state
      - 2 %FS
@@ -135,22 +188,22 @@ the specification's.
      - transistors
    * - Wake-up time (project)
      - 10 us
-     - 4.65 us
+     - 4.64 us
      - ss_cold
      - transistors
    * - OTA1 DC gain under its real loads
      - 60 dB
-     - 63.4 dB
+     - 61.7 dB
      - ff_hot
      - transistors
    * - First integrator phase margin
      - 55 deg
-     - 63.9 deg
+     - 62.5 deg
      - ff_hot
      - transistors
    * - Second integrator phase margin
      - 55 deg
-     - 66.1 deg
+     - 63.9 deg
      - ff_hot
      - transistors
    * - Input Wilson phase margin, 5 uA range, 0.1 to 10 pF
@@ -160,17 +213,17 @@ the specification's.
      - transistors
    * - Input Wilson phase margin, 50 uA range
      - 55 deg
-     - 81.0 deg
+     - 80.5 deg
      - ss_cold
      - transistors
    * - DAC Wilson phase margin
      - 55 deg
-     - 57.9 deg
+     - 57.8 deg
      - ss_cold
      - transistors
    * - Wilson output change over +-50 mV, 5 uA range
      - 0.3 %
-     - 0.0022 %
+     - 0.0020 %
      - ss_cold
      - transistors
    * - Wilson output change over +-50 mV, 50 uA range
@@ -180,7 +233,7 @@ the specification's.
      - transistors
    * - Wilson output change over +-50 mV, DAC
      - 0.3 %
-     - 0.0026 %
+     - 0.0028 %
      - ss_cold
      - transistors
    * - Range ratio error, 3 sigma of 30 samples, untrimmed
@@ -190,33 +243,33 @@ the specification's.
      - transistors, mismatch
    * - Range mirror HD2, 2 kHz at -6 dBFS, 0.1 and 10 pF (project)
      - -80 dBc
-     - -86.1 dBc
+     - -85.3 dBc
      - ff_hot
      - transistors
    * - SNDR, 5 uA range, 2 kHz at -6 dBFS, 0.1 and 10 pF
      - 72 dB
-     - 74.1 dB
+     - 74.0 dB
      - ff_hot
      - model
    * - SNDR, 50 uA range
      - 72 dB
-     - 75.4 dB
+     - 75.6 dB
      - ff_hot
      - model
    * - SNDR, 5 uA range (stretch)
      - 80 dB
-     - 74.1 dB, missed
+     - 74.0 dB, missed
      - ff_hot
      - model
    * - SNDR, 50 uA range (stretch)
      - 80 dB
-     - 75.4 dB, missed
+     - 75.6 dB, missed
      - ff_hot
      - model
-   * - Model against transistors, 5 levels x 2 ranges
+   * - Model against transistors, 6 levels x 2 ranges
      - 1 %FS
-     - 0.568 %FS
-     - tt, 0.1 FS, 50 uA
+     - 0.379 %FS
+     - tt, 0.05 FS, 50 uA
      - model and transistors
    * - Gain drift, -40 to 125 C (stretch)
      - 0.3 %
@@ -254,9 +307,9 @@ SNDR of the model at each corner (worse of 0.1 and 10 pF at IIN):
 ==========  ===========  ===========
 Corner      5 uA range   50 uA range
 ==========  ===========  ===========
-tt          74.7 dB      76.2 dB
-ss_cold     75.1 dB      76.4 dB
-ff_hot      74.1 dB      75.4 dB
+tt          74.6 dB      76.4 dB
+ss_cold     75.1 dB      76.1 dB
+ff_hot      74.0 dB      75.6 dB
 ==========  ===========  ===========
 
 The in-band noise of the mirror and the DAC at S1 is 151 to 153 pA at midscale in
@@ -267,8 +320,9 @@ run once outside CI) the model gives 83.4 dB with the same tone.
 Spectra
 -------
 
-The model's output spectrum at tt (``make datasheet``) with the specification's tone (2 kHz at
--6 dBFS about midscale, 131 072 bits, 4-term Blackman-Harris window) and 10 pF at
+The model's output spectrum at tt (the model run of the signoff run recorded in the
+README, plotted with ``doc/plots/spectrum.gp``) with the specification's tone (2 kHz
+at -6 dBFS about midscale, 131 072 bits, 4-term Blackman-Harris window) and 10 pF at
 IIN, in each range:
 
 .. image:: spectrum_low.png

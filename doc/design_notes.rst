@@ -35,6 +35,27 @@ About 140 mV on each side at ss_cold is more than the 50 mV margin that we need.
 It can still be spent on overdrive when the unit sizes are frozen after the noise
 and mismatch runs at every corner.
 
+Integrator swing
+----------------
+
+The ``swing`` bench closes each integrator at DC through a source from its output
+to its summing node and sweeps that source, with DAC1 on S1 at 0.37 FS. Each end
+of the swing is the output voltage at which the summing node has left its value
+at output = VCM by 1 mV (``signoff sim swing`` at the three corners):
+
+============  ==============  ==============  ==============  ==============
+Corner        V1 low (V)      V1 high (V)     V2 low (V)      V2 high (V)
+============  ==============  ==============  ==============  ==============
+tt            0.403           2.687           0.338           2.972
+ss_cold       0.321           2.609           0.274           2.734
+ff_hot        0.526           2.415           0.441           3.181
+============  ==============  ==============  ==============  ==============
+
+The loop-room rows hold V1 between 0.58 and 2.37 V and V2 between 0.49 and
+2.68 V, which is the worst corner's swing with 50 mV to spare at each end. The
+V1 floor near 0.65 V that earlier dc runs showed was not the OTA's limit but V1
+parked after stale DAC pulses, with S1 still within 1 mV of VCM.
+
 Range mirror distortion
 -----------------------
 
@@ -571,23 +592,27 @@ Deck               What it gives the model
 ``reset``          V1 and V2 of the whole modulator held in reset, per range
 =================  =========================================================
 
-Parameters and SNDR at each corner (the CI run of commit bed5461, ``model``):
+Parameters and SNDR at each corner (the signoff run recorded in the README,
+``model``), with C1, DAC2, the sink and C2 as rescaled for the loop room:
 
 =============================  ===========  ===========  ===========
 Figure                         tt           ss_cold      ff_hot
 =============================  ===========  ===========  ===========
-C1 (pF)                        6.250        7.016        5.524
+C1 (pF)                        12.50        14.03        11.05
 OTA1 gain                      1416         1722         1104
 R2 (MOhm)                      1.500        1.605        1.404
-C2 (pF)                        0.670        0.755        0.590
+C2 (pF)                        1.340        1.509        1.180
 DAC1 (uA)                      5.010        5.004        5.018
-DAC2 (uA)                      0.461        0.468        0.455
-tr (ns)                        39.2         44.6         35.7
+DAC2 (uA)                      0.231        0.234        0.228
+tr (ns)                        39.3         44.6         35.7
 Charge lost per pulse (fC)     0.60         0.31         0.83
 Mirror and DAC noise, 5 uA     151 pA       151 pA       153 pA
-SNDR, 5 uA, worse of the two   74.7 dB      75.1 dB      74.1 dB
-SNDR, 50 uA, worse of the two  76.2 dB      76.4 dB      75.4 dB
+SNDR, 5 uA, worse of the two   74.6 dB      75.1 dB      74.0 dB
+SNDR, 50 uA, worse of the two  76.4 dB      76.1 dB      75.6 dB
 =============================  ===========  ===========  ===========
+
+Before the rescaling (the CI run of commit bed5461) the SNDR read 74.7, 75.1 and
+74.1 dB in the 5 uA range and 76.2, 76.4 and 75.4 dB in the 50 uA range.
 
 The comparator deck reads a hysteresis of -0.1, -0.3 and -0.1 mV at tt, ss_cold
 and ff_hot, one to three of its 0.1 mV ramp steps: the latch leans slightly
@@ -701,3 +726,173 @@ Limits of the flow's timing that we know of:
   synchroniser in front.
 - Both corners use the flow's one nominal extraction, and no clock uncertainty is
   set.
+
+Release and loop room
+---------------------
+
+Release
+   The StrongARM keeps deciding while RSTN is low, with V2 held at VCM, so its
+   last decision in reset comes from its offset alone. The retiming latch was
+   reset by the RSTN pin, so a release while it was transparent passed that
+   decision to the DACs for up to half a clock (0.05 FS, 50 uA range, tt: b rose
+   at the release, 12.0 us, and held until 12.29 us). A static master-slave flop
+   of NAND gates, D tied high, now holds the retiming latch. RSTN clears it at
+   once, and it sets at the first rising CLK edge after the release, 0.62 to
+   0.64 ns after the edge at tt. b therefore stays 0 until tr after that edge and
+   then carries the decision taken there, at most one clock after C1 and C2 are
+   freed. The integrators and the DAC kick still follow the pin. A release 0.2 ns
+   or more ahead of the edge takes that edge and one 0.1 ns or less ahead takes
+   the next, and within 1.5 fs of the crossover the flop settles 1.5 ns after the
+   edge, far ahead of tr (comparator alone, tt, ss_cold and ff_hot). The flop adds
+   0.05 ns to tr and 0.1 uA to the comparator (``edges``).
+
+Loop room
+   V1's mean is VCM + R2 (I_sink - I_DAC2 (1 - m)) for a bitstream mean m, so it
+   spans R2 I_DAC2 over the input range, and the sink only sets its centre. With
+   C1 at 6.25 pF and DAC2 at 0.46 uA that span was 0.69 to 0.75 V, and the sink
+   of 0.18 to 0.23 uA, taken from ib, put the centre up to 93 mV below VCM. V2's
+   excursion grows as the input nears either end, since a second-order loop stores
+   the input's distance from the end in its second state. An ideal loop
+   calculation (continuous time, no clipping, start from VCM) gave V2 up to 5.0 V
+   at 0.02 FS and a step from 0.9 to 0.05 FS took V1 to 0.56 V. We doubled C1 and
+   halved DAC2, which keeps a2/(c1 c2) and halves V1's span, and doubled C2, which
+   halves V2's excursion again without changing the noise transfer function. The
+   same calculation then keeps V1 within 0.96 to 1.65 V and V2 within 1.05 to
+   2.23 V from 0.02 to 0.95 FS and over both steps.
+
+   ================  ===========================  =================================
+   Item              Before                       Now
+   ================  ===========================  =================================
+   C1                6.25 pF, four plates         12.5 pF, eight plates of the same
+                                                  size, so the ratio holds exactly
+   DAC2              array tap, 8/96 of a unit,   one pfet W=4 L=20 on the DAC gate
+                     0.46 uA                      line, 0.231 uA (model deck, tt)
+   Centring sink     five nfets from ib,          the array tap (two W=4 L=20, twice
+                     0.18 to 0.23 uA              DAC2) into a diode of four nfet
+                                                  units, one more unit at S2: half
+                                                  of DAC2, 0.115 to 0.118 uA
+   C2                0.67 pF                      1.34 pF, two plates
+   ================  ===========================  =================================
+
+   The sink units (W=1 L=20) run in strong inversion, so the diode sits at 0.92
+   to 1.10 V, close to S2, and the ratio holds to 1.5 % sigma (30 samples at tt),
+   which moves V1's centre by about 3 mV. DAC2's switches stay at W=2: their
+   charge error per pulse is 0.007 fC against 115 fC of DAC2 charge a clock.
+
+   Both OTAs carry the new loads with their margins (``ota1`` and ``ota2``, before
+   and after):
+
+   ============  =================  =================  =================
+   Corner        OTA1 gain (dB)     OTA1 PM (deg)      OTA2 PM (deg)
+   ============  =================  =================  =================
+   tt            64.24 / 63.39      66.90 / 65.84      68.15 / 66.33
+   ss_cold       65.47 / 64.95      69.54 / 68.66      69.83 / 68.34
+   ff_hot        63.36 / 61.66      63.85 / 62.54      66.15 / 63.95
+   ============  =================  =================  =================
+
+   Single changes at ff_hot put the loss of OTA1 phase margin on C1 and the loss
+   of gain on C2: the bench reads the gain at 10 Hz, where S2 is held by C2 and
+   OTA2's gain, so a larger C2 lets R2 load V1 more.
+
+Low inputs after power-up
+   With the release and the loop room mended, the dc runs at 0.02 FS still read
+   no 1 in the window, and at 0.05 FS in the 50 uA range too few (2.3 to 2.8 %FS
+   at tt, 4.9 at ss_cold, 3.3 at ff_hot). V1 sat flat through the window: the
+   range mirror was not yet at its operating point. At 0.02 FS in the 50 uA range
+   at tt the static operating point has H at 1.694 V, G at 0.713 V and 94 nA out
+   of S1, while in the transient H sat near 1.49 V at the release, fell to 1.33 V
+   after G overshot, and then crept up at 0.3 to 3 mV/us, with 0.2 to 4 nA out of
+   S1 from 12 to 60 us. Releasing RSTN later confirmed it: at 40 us 0.05 FS reads
+   within 0.37 %FS and at 80 us 0.02 FS within 0.33 %FS (tt, 50 uA range, three
+   release phases).
+
+   Two things make the mirror slow at 0.1 to 0.25 uA a unit. The switch that puts
+   the 50 uA part of the loop capacitor on H was a pfet with its n-well on VDDA,
+   and at light load H sits near 1.5 V, so the body effect left it passing about
+   85 nA. The capacitor's H-side plate then trailed H by 0.4 V, and the charge it
+   drew went into G in place of the output current. With its n-well on H, as the
+   switch to the nine switched units already has, the plate follows H. The
+   second cause remains. Once G is near its final value with H too low, the
+   output cascode is off and H can only rise as fast as the unit current charges
+   the loop capacitor between H and G (about 12 mV/us at 0.05 FS, ss_cold), which
+   takes some 40 us. That is the input stage at light load, and it stays open
+   with the rows below.
+
+   ==============================================  ==============================
+   Attempt                                         0.05 FS, 50 uA range (%FS)
+   ==============================================  ==============================
+   Release flop and loop room                      2.28 to 2.76 (tt), 4.94
+                                                   (ss_cold)
+   n-well of the capacitor switch on H             0.01 (tt), 4.94 (ss_cold)
+   Kick that charges the capacitor's plate to H    0.02 FS only: 1.28 (tt, was
+   while RSTN is low, with a sink from G           1.94), mirror 0.2 V above its
+   (three sink ratios)                             point at the release; not kept
+   ==============================================  ==============================
+
+   The kick charged the plate as intended, but a sink from G equal to the kick
+   held G low and H overshot by 0.2 V, and a quarter of it or none let G overshoot
+   and the slow creep returned. A start-up path that also senses G, or a loop
+   capacitor that the unit current does not have to slew, is left for the input
+   stage work.
+
+Rows and results
+   The dc bench takes the release phase as ``lead``, the time from the RSTN edge
+   to the next rising CLK edge (5 ns, 375 ns for mid-high and 250 ns for the
+   falling edge), and with ``step=1`` it steps the input from 0.9 to 0.05 FS in
+   100 ns 96 clocks after the release and back 97 clocks later, each step with 32
+   settling clocks and a 64-clock window of its own (bench ``step``). The loop
+   room rows hold the extremes of V1 and V2 from the first clock after the release,
+   or from the step, to the end of the window. In the signoff run:
+
+   - Steps: 1.89 %FS at worst 32 clocks after the step down (ff_hot, 50 uA) and
+     0.44 %FS after the step up. V1 stays within 0.85 to 1.79 V and V2 within
+     0.50 to 2.75 V at every corner.
+   - Release: from 0.05 to 0.95 FS, V1 stays within 0.94 to 1.62 V and V2 within
+     0.92 to 1.70 V at tt and ff_hot. V2 reaches 3.03 V at ss_cold at 0.02 FS and
+     at 0.05 FS in the 50 uA range, where the mirror is still waking.
+   - At 0.02 FS no window at any corner holds a 1, since the loop's pattern there
+     repeats over some 100 clocks and the first 1s fall in the settling clocks.
+     The row then reads the level itself (1.94 %FS in the 50 uA range, where the
+     source resistance leaves 0.0194 FS at the pin), which passes without showing
+     a reading. A 64-clock window cannot resolve that level, and the decimator's
+     382-bit window is the one that reads it.
+
+Failures met:
+
+Stale first bit at the release
+   See Release above (W9). The first flop's master was shut by the inverted clock
+   and opened by the clock itself, and the inverted clock rises before the buffered
+   clock falls, so a release during the high phase set the flop at the falling
+   edge. The master now opens on a delayed copy of the falling clock (an inverter
+   of L=2), 0.48 to 0.69 ns after the slave has shut.
+
+Short C2 no longer caught
+   The planted fault drew C2 with one side a tenth of its length. C2 scales both
+   paths into V2 alike, so with the doubled C2 the slip only made V2 larger, and
+   the model still read 72.0 and 72.2 dB at ff_hot, both inside the rows. The
+   fault now slips the same side of the repeated C1 plate, which changes
+   a2/(c1 c2) tenfold, and the model reads 18.1 dB at ff_hot under it (model
+   command on the patched copy).
+
+Swing sweep too slow
+   Every point of the swing bench's DC sweeps needs gmin stepping, and a 2 mV
+   sweep over the whole supply took about 10 minutes a corner. A 20 mV sweep finds
+   both ends and 1 mV sweeps within 40 mV of each end place them, in about
+   5 minutes with the same ends within 0.3 mV.
+
+Capacitor switch on H slows the step down at ff_hot
+   With the n-well of the 50 uA capacitor switch on H the plate follows H, which
+   is what the light-load start needs, but the step from 0.9 to 0.05 FS at ff_hot
+   in the 50 uA range then reads 1.89 %FS (0.005 before) and V2 reaches 2.75 V
+   (1.62 before), since H must now slew the whole capacitor at the new unit
+   current. We kept the change, because it brings 0.05 FS after the release at tt
+   from 2.8 to 0.01 %FS, and without it the transistors read 0.026 there against
+   the model's 0.045, twice the agreement row's 1 %FS. The step stays inside its
+   rows except for the shared V2 bound. HD2 of the range mirror
+   moved from -86.1 to -85.3 dBc at ff_hot, and the Wilson margins by 0.5 degrees
+   or less.
+
+Deck copies without the start-up file
+   A dc deck copied out of a signoff run folder and run without signoff's
+   ``.spiceinit`` (``ngbehavior=hsa`` among its settings) read 2.57 %FS where the
+   same deck under signoff read 4.37. Every waveform copy is run with that file.

@@ -5,6 +5,8 @@ The plan was reviewed before design work against the specification, working
 concrete cases by hand. A second reading of the plan added two cases (S1 and S2),
 the review of the first circuit added W1 to W8, and a review of the range
 mirror's input stage, given only the specification and the change, added I1 to I6.
+The review of the built IP added W9 to W13 and, from a reading of the plan's new
+sections, P1 to P5; the rows below cover the start, the steps and the loop room.
 This table keeps each finding, the test or run that covers it, and where it stands.
 Figures name the run that made them. "signoff run" is the whole
 ``signoff run signoff/urbsigma.toml`` with the extracted unit array and the other
@@ -140,6 +142,30 @@ blocks as schematics.
      - Recheck both Wilson margins with the extracted cell
      - ``loops`` bench on the extracted cell at every corner, rows mirror_phase_margin_low, mirror_phase_margin_high and dac_phase_margin
      - Met on the extracted cell (signoff run): 64.9, 81.0 and 57.9 degrees at worst
+   * - W9
+     - Stale first bit at the RSTN release: the retiming latch passed the StrongARM's last decision in reset (0.05 FS, 50 uA range, tt: b = 1 from 12.0 to 12.29 us)
+     - serious
+     - A flop on the rising CLK edge, cleared by RSTN, holds the retiming latch, so b stays 0 until the first decision after the release
+     - ``dc`` at 0.02 and 0.05 FS with the release 5 ns before a rising edge, mid-high and at the falling edge, both ranges, every corner (row dc_error_low); ``edges`` for tr
+     - Done for the release: b stays 0 until tr after the first rising edge after the release at every phase, tr moves by 0.05 ns. The low-input rows are open (pending dc_error_low): 0.05 FS in the 50 uA range reads 4.94 %FS at ss_cold at every phase, because the range mirror is still waking at light load (design notes, Low inputs after power-up); tt and ff_hot read 0.46 and 0.37 %FS at worst (signoff run).
+   * - W10
+     - V1 and V2 reach their rails at low inputs and after steps (0.9 to 0.05 FS: V1 0.64 V, V2 2.5 to 2.7 V; back: V2 0.04 V)
+     - serious
+     - C1 doubled with DAC2 halved, C2 doubled, sink half of DAC2 (P1)
+     - ``step`` bench, 0.9 to 0.05 FS and back, both ranges, every corner (rows step_error_down, step_error_up and the step_room rows); rows room_v1_low, room_v2_high, room_top_v1_high, room_top_v2_low; ``swing`` bench
+     - Steps met: 1.89 %FS at worst 32 clocks after the step down (ff_hot, 50 uA) and 0.44 %FS after the step up; V1 stays at 0.85 V or above and V2 at 0.50 V or above at every corner. V2 reaches 2.75 V after the step down at ff_hot in the 50 uA range, inside that corner's swing but over the single bound (pending step_room_v2_high). After the release at 0.02 and 0.05 FS V1 stays at 0.94 V or above, and V2 reaches 3.03 V only at ss_cold, where the mirror is still waking (pending room_v2_high) (signoff run).
+   * - P1
+     - The DAC2 and sink split cannot set V1's span; the sink put V1's centre 93 mV below VCM at ss_cold
+     - serious
+     - Sink derived from the DAC2 mirror as half of DAC2 by device count; C1 scaled with DAC2; OTA margins rechecked; swing floors measured
+     - ``ota1``, ``ota2`` and ``swing`` at every corner; the ``step`` and room rows
+     - Done: the sink is 0.115 to 0.118 uA against DAC2 0.231 uA (``ota1``, model deck); OTA1 keeps 61.7 dB and 62.5 degrees, OTA2 63.9 degrees at worst (ff_hot); V1 swings 0.32 to 2.61 V at ss_cold and 0.53 to 2.42 V at ff_hot (``swing``, design notes).
+   * - P2
+     - V2 left out of the budget; a long release hold rails it
+     - serious
+     - C2 doubled; b held for one clock at most after the release
+     - as W10; the release flop (W9)
+     - Done for the release and the steps: b holds 0 for at most one clock after the release (``edges``, dc runs at three phases); after the release V2 stays within 0.92 to 1.70 V from 0.05 to 0.95 FS at tt and ff_hot, and reaches 2.01 V (tt) and 2.70 V (ff_hot) at 0.02 FS. Open where the mirror is still waking (ss_cold, above).
    * - I1
      - The 50 uA charge null mixes MIM and gate oxide, which process does not hold together
      - serious

@@ -15,7 +15,7 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 ```
  IIN ──► range mirror ──► S1 ── integrator 1 ── V1 ── R2 ──► S2 ── integrator 2 ── V2 ──► StrongARM ─► SR latch ─► retiming latch ─┬─► level shifter ─► BS
  RANGE ─┘ (Wilson, 10 or 1 : 1)  ▲   (OTA1, C1)                   ▲    (OTA2, C2)                CLK ┘            CLK + tr ┘        │
- IREF ──► DAC (P Wilson) ────────┘ b = 1 into S1, else VCM         └── DAC2 0.4 uA, b = 0 into S2, else VCM ◄── b, bb ────────────────┘
+ IREF ──► DAC (P Wilson) ────────┘ b = 1 into S1, else VCM         └── DAC2 0.23 uA, b = 0 into S2, else VCM ◄── b, bb ────────────────┘
 ```
 
 ## Pins
@@ -30,7 +30,7 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 | IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias; sits at 0.45 V (ss_cold), 1.06 V (tt) and 1.77 V (ff_hot), where a kit nfet sink of W=4 L=8 holds its current within 0.5 % |
 | VCM | input | analog | summing-node bias, 1.30 V; decoupled on chip (10 pF), takes the dumped DAC current |
 | CLK | input | VDDA logic | 2 MHz; the rising edge samples V2 |
-| RSTN | input | VDDA logic | low forces b = 0, shorts C1 and C2 and enables the DAC wake-up kick; hold low through power-up and for 8 us after VDDA and IREF are valid (wake-up 4.6 us at worst) |
+| RSTN | input | VDDA logic | low forces b = 0, shorts C1 and C2 and enables the DAC wake-up kick; hold low through power-up and for 8 us after VDDA and IREF are valid (wake-up 4.6 us at worst); asynchronous, and b stays 0 after the release until tr after the first rising CLK edge, so the first DAC pulse carries the first decision taken after the release |
 | RANGE | input | VDDA logic, static | low 5 uA, high 50 uA full scale |
 | BS | output | VDDD logic | 1 while the DAC feeds S1; changes tr after a rising CLK edge (35 to 45 ns at the corners, 28 to 58 ns at the crossings); sample it on the falling edge |
 | CLKD | output | VDDD logic | CLK through a level shifter of its own, loaded as BS, the decimator's clock; BS follows its rising edge by 35.1 to 45.6 ns at the corners (`edges`) |
@@ -46,28 +46,37 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error at 0.37 FS, typical | 1 %FS | 0.194 %FS (tt, 5 uA) | signoff run, `dc` |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.194 %FS (tt, 5 uA) | signoff run, `dc` |
-| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.124 %FS (ss_cold, 0.75 FS, 50 uA) | signoff run, `dc` |
-| Start-up at zero input from the wrong state | 2 %FS | 0.0316 %FS (ff_hot, 5 uA) | signoff run, `dc` at level 0 |
+| DC error at 0.37 FS, typical | 1 %FS | 0.0293 %FS (tt, 50 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.211 %FS (ss_cold, 50 uA) | signoff run, `dc` |
+| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.135 %FS (ff_hot, 0.25 FS, 5 uA) | signoff run, `dc` |
+| DC error at 0.95 FS, every corner (project) | 2 %FS | 0.350 %FS (ss_cold, 50 uA) | signoff run, `dc` |
+| DC error at 0.02 and 0.05 FS, three release phases, every corner (project) | 2 %FS | missed, 4.94 %FS (ss_cold, 0.05 FS, 50 uA); 0.46 (tt), 0.37 (ff_hot); pending | signoff run, `dc` |
+| Step from 0.9 to 0.05 FS, error after 32 clocks (project) | 2 %FS | 1.89 %FS (ff_hot, 50 uA) | signoff run, `step` |
+| Step from 0.05 to 0.9 FS, error after 32 clocks (project) | 2 %FS | 0.436 %FS (ff_hot, 5 uA) | signoff run, `step` |
+| V1 from the release, 0.02 and 0.05 FS, lowest (project) | 0.58 V min | 0.943 V (ss_cold) | signoff run, `dc` |
+| V2 from the release, 0.02 and 0.05 FS, highest (project) | 2.68 V max | missed, 3.03 V (ss_cold); pending | signoff run, `dc` |
+| V1 highest and V2 lowest from the release, 0.95 FS (project) | 2.37 V max, 0.49 V min | 1.62 V, 0.919 V (ff_hot) | signoff run, `dc` |
+| V1 lowest and V2 highest after the step down (project) | 0.58 V min, 2.68 V max | 0.852 V; missed, 2.75 V (ff_hot, 50 uA); pending | signoff run, `step` |
+| V1 highest and V2 lowest after the step up (project) | 2.37 V max, 0.49 V min | 1.79 V, 0.498 V (ff_hot, 50 uA) | signoff run, `step` |
+| Start-up at zero input from the wrong state | 2 %FS | 0.0322 %FS (ff_hot, 5 uA) | signoff run, `dc` at level 0 |
 | VDDA current, typical | 0.3 mA | 0.223 mA (tt, 5 uA) | signoff run, `dc` |
-| Wake-up time (project) | 10 us | 4.65 us (ss_cold) | signoff run, `wakeup` |
-| OTA1 DC gain | 60 dB | 63.4 dB (ff_hot) | signoff run, `ota1` |
-| First integrator phase margin | 55 deg | 63.9 deg (ff_hot) | signoff run, `ota1` |
-| Second integrator phase margin | 55 deg | 66.1 deg (ff_hot) | signoff run, `ota2` |
+| Wake-up time (project) | 10 us | 4.64 us (ss_cold) | signoff run, `wakeup` |
+| OTA1 DC gain | 60 dB | 61.7 dB (ff_hot) | signoff run, `ota1` |
+| First integrator phase margin | 55 deg | 62.5 deg (ff_hot) | signoff run, `ota1` |
+| Second integrator phase margin | 55 deg | 63.9 deg (ff_hot) | signoff run, `ota2` |
 | Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 64.9 deg (ff_hot) | signoff run, `loops` |
-| Input Wilson phase margin, 50 uA range | 55 deg | 81 deg (ss_cold) | signoff run, `loops` |
+| Input Wilson phase margin, 50 uA range | 55 deg | 80.5 deg (ss_cold) | signoff run, `loops` |
 | DAC Wilson phase margin | 55 deg | 57.9 deg (ss_cold) | signoff run, `loops` |
-| Wilson output change over +-50 mV, 5 uA range | 0.3 % | 0.00221 % (ss_cold) | signoff run, `mirrors` |
+| Wilson output change over +-50 mV, 5 uA range | 0.3 % | 0.00201 % (ss_cold) | signoff run, `mirrors` |
 | Wilson output change over +-50 mV, 50 uA range | 0.3 % | 0.0022 % (ss_cold) | signoff run, `mirrors` |
-| Wilson output change over +-50 mV, DAC | 0.3 % | 0.0026 % (ss_cold) | signoff run, `mirrors` |
+| Wilson output change over +-50 mV, DAC | 0.3 % | 0.0028 % (ss_cold) | signoff run, `mirrors` |
 | Range ratio error, 3 sigma of 30 samples at each corner, untrimmed | +-2 % | 1.52 % (ss_cold); 30 samples at each corner | signoff run, `mirrors` |
-| Range mirror HD2, 2 kHz at -6 dBFS, both ranges, 0.1 and 10 pF (project) | -80 dBc | -86.1 dBc (ff_hot) | signoff run, `tone` |
+| Range mirror HD2, 2 kHz at -6 dBFS, both ranges, 0.1 and 10 pF (project) | -80 dBc | -85.3 dBc (ff_hot) | signoff run, `tone` |
 | Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.0219 % (ff_hot) | signoff run, `mirrors` |
-| SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 74.1 dB (ff_hot); 74.7 (tt), 75.1 (ss_cold) | signoff run, `model` |
-| SNDR, model, 50 uA range | 72 dB | 75.4 dB (ff_hot); 76.2 (tt), 76.4 (ss_cold) | signoff run, `model` |
-| SNDR, model (stretch) | 80 dB | missed, 74.1 dB (ff_hot) | signoff run, `model` |
-| Model against transistors, weighted mean at 0.1 to 0.9 FS, both ranges | 1 %FS | 0.568 %FS (tt, 0.1 FS, 50 uA) | signoff run, `agreement` |
+| SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 74.0 dB (ff_hot); 74.6 (tt), 75.1 (ss_cold) | signoff run, `model` |
+| SNDR, model, 50 uA range | 72 dB | 75.6 dB (ff_hot); 76.4 (tt), 76.1 (ss_cold) | signoff run, `model` |
+| SNDR, model (stretch) | 80 dB | missed, 74.0 dB (ff_hot) | signoff run, `model` |
+| Model against transistors, weighted mean at 0.05 to 0.9 FS, both ranges | 1 %FS | 0.379 %FS (tt, 0.05 FS, 50 uA) | signoff run, `agreement` |
 | Decimator testbench failures, unknown bits after reset | 0, 0 | 0, 0 | signoff run, `decimator` |
 | Decimator flow: violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | 0, 0 ns, 0 ns | 0, 189.9 ns, 0.26 ns | signoff run, `flow` |
 
@@ -80,15 +89,22 @@ Other recorded runs, outside the rows:
 |---|---|---|
 | In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151.3 pA (tt), 151.3 (ss_cold), 152.8 (ff_hot); mirror 126.3 / 129.8 / 123.3, DAC 83.3 / 77.7 / 90.3, input stage 2.3 / 2.1 / 2.6 | `make noise` |
 | DAC1 charge lost per pulse, and the 0101 against 0011 spread | 0.60 / 0.059 fC (tt), 0.31 / 0.105 (ss_cold), 0.83 / 0.044 (ff_hot) | `make dacq` |
-| Wake-up time, VDDA and IREF valid to DAC1 within 0.1 % and every bias settled | 2.9 us (tt), 4.6 (ss_cold), 3.5 (ff_hot) | `make wakeup` |
+| Wake-up time, VDDA and IREF valid to DAC1 within 0.1 % and every bias settled | 3.0 us (tt), 4.6 (ss_cold), 3.4 (ff_hot) | signoff run, `wakeup` |
+| Integrator swing, where S1 or S2 leaves its centre by 1 mV: V1 low to high, V2 low to high | 0.40 to 2.69 V, 0.34 to 2.97 V (tt); 0.32 to 2.61, 0.27 to 2.73 (ss_cold); 0.53 to 2.42, 0.44 to 3.18 (ff_hot) | `make swing` |
+| Centring sink against DAC2 | 0.116 uA (tt), 0.118 (ss_cold), 0.115 (ff_hot) against 0.231 uA (tt) | signoff run, `ota1`; `model` deck |
 | Loop delay tr, CLK to b | 39.2 ns (tt), 44.5 (ss_cold), 35.6 (ff_hot) | `make edges` |
 | Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 10 ps (tt) | `make edges` |
 | Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.73 V, 0.013 %FS (tt); 0.89 V, 0.34 %FS (ss_cold) | `make overload`, and the same bench at ss_cold |
 | S1 window at ss_cold, full scale | 1.07 to 1.58 V | `make mirrors` |
 
-A dc run at 0.75 FS at ss_cold (5 uA range, plotted) regulates from its first
-clock: S1 stays within 6.5 mV and S2 within 13 mV of VCM, V1 between 1.16 and
-1.62 V and V2 between 1.07 and 1.47 V, and every bias line is flat from about 7 us.
+`make waves` plots the loop nodes at ss_cold in the 50 uA range
+(doc/step_ss_cold.png and doc/release_ss_cold.png). Through the step from 0.9 to
+0.05 FS and back, S1 and S2 stay at VCM, V1 between 1.00 and 1.73 V and V2
+between 0.93 and 1.55 V, and the loop regulates within a few clocks of each step.
+After the release at 0.02 FS the range mirror is still waking: V1 rests at 0.94 V
+after two DAC pulses, V2 climbs to its rail near 3.0 V by 44 us and S2 then leaves
+VCM, so that case misses its rows (pending dc_error_low and room_v2_high). The bias
+lines are plotted by `make datasheet` (doc/wakeup.png).
 
 The bitstream mean follows the input over the range (`make transfer`: the dc bench
 at tt, 32 settling clocks after the RSTN release, then the 64-clock weighted mean;
@@ -119,16 +135,19 @@ model leaves out.
 The model, its agreement with the transistors, the decimator and its flow are
 described in the design notes, and doc/datasheet.rst holds the datasheet with its
 plots. Three faults are planted in the modulator's configuration: the range
-switch on the wrong gate line (caught by range_ratio_mismatch), C2 drawn with one
-side a tenth of its length (caught by sndr_low) and a decimator integrator one
+switch on the wrong gate line (caught by range_ratio_mismatch), the C1 plates drawn
+with one side a tenth of its length (caught by sndr_low) and a decimator integrator one
 bit short (caught by decimator_bench). The layout fault sits in the unit array's
 own configuration.
 
 Open items stand in `signoff/pending`, which CI prints: the IIN peak in overload
-misses its 0.8 V aim at ss_cold, the low end of the input range, and the review of
-the input stage left four cases open (distortion at the crossings of passives
-against process, light-load stability, supply coupling, and the loop delay at the
-crossings).
+misses its 0.8 V aim at ss_cold; at 0.05 FS and below the range mirror is still
+waking 32 clocks after the release at ss_cold, so the low-input rows and V2's
+room there miss (dc_error_low, room_v2_high); V2 passes the shared 2.68 V bound
+after the step down at ff_hot (step_room_v2_high); the review of the input stage
+left four cases open (distortion at the crossings of passives against process,
+light-load stability, supply coupling, and the loop delay at the crossings); and
+the CI run is longer than its 30-minute aim.
 
 ## Unit array layout
 
