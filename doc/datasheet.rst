@@ -71,22 +71,21 @@ The bias chain taps the DAC's gate line and does not start by itself, so RSTN
 must be held low through the supply ramp. While RSTN is low the DAC current flows
 into VCM, both integrators are shorted and a kick current charges the DAC's gate
 line. The wake-up time, from VDDA and IREF valid to DAC1 within 0.1 % and every
-bias line settled, is 2.9 us at tt and 4.65 us at worst (ss_cold), so RSTN
+bias line settled, is 3.0 us at tt and 4.64 us at worst (ss_cold), so RSTN
 is specified to stay low 8 us after VDDA and IREF are valid.
 
 RSTN may rise at any phase of CLK. A flop clocked by CLK releases the loop at the
 next rising edge, so b stays 0 until tr after that edge and the first DAC pulse
-carries the first decision taken with the integrators free. From 0.1 FS up, the
-64-clock mean 32 clocks after the release is within 0.4 %FS (``make transfer``).
-Below that the range mirror reaches its operating point slowly at light load: at
-0.05 FS in the 50 uA range the first 96 clocks read 4.9 %FS low at ss_cold (0.46
-and 0.37 %FS at tt and ff_hot), and a release 40 us after the supply ramp reads
-the same level within 0.4 %FS at tt. This is an open item.
+carries the first decision taken with the integrators free. At light load the range
+mirror reaches its operating point slowly. At 0.05 FS in the 50 uA range the
+64-clock mean after 32 settling clocks reads 4.9 %FS low at ss_cold (0.46 and
+0.37 %FS at worst at tt and ff_hot). With RSTN released at 40 us, 36 us after the
+supply ramp, the same level read within 0.4 %FS at tt. This is an open item.
 
-The figure below shows the bias lines and the DAC1
-current during and after a 4 us supply ramp at tt. DAC1 is read as the current
-into the VCM pin, which during the ramp also charges the on-chip decoupling
-(about -3.3 uA), and the spikes near 2.5 us are the kick.
+The figure below shows the bias lines and the DAC1 current during and after a 4 us
+supply ramp at tt. DAC1 is read as the current into the VCM pin, which during the
+ramp also charges the on-chip decoupling (about -3.3 uA), and the spikes near 2.5 us
+are the kick.
 
 .. image:: wakeup.png
 
@@ -95,10 +94,11 @@ Transfer
 
 Each dc run holds a DC input, releases RSTN, waits 32 clocks and takes the
 64-clock triangular-weighted mean of BS. The error against IIN / (k IREF), with
-both currents measured at the pins, stays at 0.24 %FS or less from 0.15 to
-0.95 FS in both ranges at tt. Below 0.15 FS the loop has not left its reset state
-within the 32 settling clocks, and the error reaches 0.59 %FS at 0.1 FS and
-4.4 %FS at 0.05 FS in the 50 uA range. That low end is an open item.
+both currents measured at the pins, stays at 0.30 %FS or less from 0.05 to
+0.95 FS in both ranges at tt (``make transfer``). At 0.02 FS the loop's pattern
+repeats over some 100 clocks, longer than the window, and the decimator's 382-bit
+window is needed to read it. At ss_cold 0.05 FS in the 50 uA range still reads
+4.9 %FS low after 32 clocks, while the range mirror wakes (open item).
 
 .. image:: transfer.png
 

@@ -802,9 +802,9 @@ Low inputs after power-up
    at tt the static operating point has H at 1.694 V, G at 0.713 V and 94 nA out
    of S1, while in the transient H sat near 1.49 V at the release, fell to 1.33 V
    after G overshot, and then crept up at 0.3 to 3 mV/us, with 0.2 to 4 nA out of
-   S1 from 12 to 60 us. Releasing RSTN later confirmed it: at 40 us 0.05 FS reads
-   within 0.37 %FS and at 80 us 0.02 FS within 0.33 %FS (tt, 50 uA range, three
-   release phases).
+   S1 from 12 to 60 us. Releasing RSTN later confirmed it: released at 40 us,
+   0.05 FS read within 0.37 %FS, and at 80 us 0.02 FS within 0.33 %FS (tt, 50 uA
+   range, three release phases, before the capacitor switch below was mended).
 
    Two things make the mirror slow at 0.1 to 0.25 uA a unit. The switch that puts
    the 50 uA part of the loop capacitor on H was a pfet with its n-well on VDDA,

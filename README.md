@@ -107,30 +107,35 @@ VCM, so that case misses its rows (pending dc_error_low and room_v2_high). The b
 lines are plotted by `make datasheet` (doc/wakeup.png).
 
 The bitstream mean follows the input over the range (`make transfer`: the dc bench
-at tt, 32 settling clocks after the RSTN release, then the 64-clock weighted mean;
-0.25, 0.37 and 0.75 FS are in the signoff run):
+at tt, RSTN released at a falling CLK edge, 32 settling clocks after the release,
+then the 64-clock weighted mean; the other levels and corners of the signoff run
+are in the rows above):
 
 | Level (FS) | Mean, 5 uA range | Mean, 50 uA range | Error, worst range (%FS) | V2 swing (V) |
 |---|---|---|---|---|
-| 0.05 | 0.044 | 0.006 | 4.37 | 1.22 to 3.34 |
-| 0.1 | 0.096 | 0.105 | 0.59 | 1.14 to 2.68 |
-| 0.15 | 0.146 | 0.148 | 0.17 | 1.14 to 1.70 |
-| 0.2 | 0.196 | 0.200 | 0.20 | 1.14 to 1.72 |
-| 0.3 | 0.294 | 0.299 | 0.04 | 1.09 to 1.65 |
-| 0.4 | 0.394 | 0.400 | 0.10 | 1.06 to 1.63 |
-| 0.5 | 0.494 | 0.499 | 0.09 | 1.03 to 1.60 |
-| 0.6 | 0.594 | 0.598 | 0.06 | 1.03 to 1.54 |
-| 0.7 | 0.695 | 0.698 | 0.21 | 0.91 to 1.51 |
-| 0.8 | 0.791 | 0.796 | 0.21 | 0.92 to 1.50 |
-| 0.9 | 0.890 | 0.898 | 0.24 | 0.90 to 1.46 |
-| 0.95 | 0.942 | 0.950 | 0.24 | 0.42 to 1.46 |
+| 0.01 | 0.000 | 0.018 | 0.86 | 1.29 to 2.29 |
+| 0.02 | 0.000 | 0.000 | 1.94 | 1.54 to 1.98 |
+| 0.05 | 0.042 | 0.049 | 0.27 | 1.27 to 1.53 |
+| 0.1 | 0.097 | 0.098 | 0.23 | 1.26 to 1.48 |
+| 0.15 | 0.144 | 0.150 | 0.05 | 1.26 to 1.42 |
+| 0.2 | 0.194 | 0.198 | 0.11 | 1.26 to 1.41 |
+| 0.3 | 0.294 | 0.299 | 0.04 | 1.25 to 1.40 |
+| 0.4 | 0.394 | 0.398 | 0.09 | 1.24 to 1.38 |
+| 0.5 | 0.495 | 0.498 | 0.19 | 1.23 to 1.39 |
+| 0.6 | 0.595 | 0.598 | 0.15 | 1.23 to 1.38 |
+| 0.7 | 0.693 | 0.698 | 0.02 | 1.20 to 1.37 |
+| 0.8 | 0.794 | 0.799 | 0.15 | 1.20 to 1.36 |
+| 0.9 | 0.894 | 0.901 | 0.30 | 1.13 to 1.36 |
+| 0.95 | 0.942 | 0.946 | 0.14 | 1.09 to 1.34 |
 
-From 0.15 to 0.95 FS the error stays at 0.24 %FS or less. Below 0.15 FS the loop
-has not left its reset state within the 32 settling clocks (V2 at its rail), so
-the usable input range is still open (0.45, 0.55, 0.65 and 0.85 FS were run too
-and lie within 0.18 %FS). The model, started from the same reset state, does not
-show this error, so its cause lies in the start-up after the release, which the
-model leaves out.
+From 0.05 to 0.95 FS the error stays at 0.30 %FS or less at tt (0.25, 0.37, 0.45,
+0.55, 0.65, 0.75 and 0.85 FS were run too and lie within 0.20 %FS), and V2 stays
+within 1.09 to 1.53 V. At 0.02 FS the window holds no 1 in either range, because
+the loop's pattern there repeats over some 100 clocks and the first 1s fall in the
+settling clocks, so the row reads the level itself. The 64-clock window cannot
+resolve that level, and the decimator's 382-bit window is the one that reads it.
+At ss_cold the range mirror is still waking 32 clocks after the release at 0.05 FS
+in the 50 uA range (4.94 %FS, pending dc_error_low).
 
 The model, its agreement with the transistors, the decimator and its flow are
 described in the design notes, and doc/datasheet.rst holds the datasheet with its
