@@ -857,6 +857,10 @@ Rows and results
      a reading. A 64-clock window cannot resolve that level, and the decimator's
      382-bit window is the one that reads it.
 
+   The whole loop on transistors was not run with the specification's tone on this
+   change; that record is still to be built. The model's SNDR moved by 0.1 dB or
+   less at each corner (74.6, 75.1 and 74.0 dB in the 5 uA range).
+
 Failures met:
 
 Stale first bit at the release

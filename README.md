@@ -92,7 +92,7 @@ Other recorded runs, outside the rows:
 | Wake-up time, VDDA and IREF valid to DAC1 within 0.1 % and every bias settled | 3.0 us (tt), 4.6 (ss_cold), 3.4 (ff_hot) | signoff run, `wakeup` |
 | Integrator swing, where S1 or S2 leaves its centre by 1 mV: V1 low to high, V2 low to high | 0.40 to 2.69 V, 0.34 to 2.97 V (tt); 0.32 to 2.61, 0.27 to 2.73 (ss_cold); 0.53 to 2.42, 0.44 to 3.18 (ff_hot) | `make swing` |
 | Centring sink against DAC2 | 0.116 uA (tt), 0.118 (ss_cold), 0.115 (ff_hot) against 0.231 uA (tt) | signoff run, `ota1`; `model` deck |
-| Loop delay tr, CLK to b | 39.2 ns (tt), 44.5 (ss_cold), 35.6 (ff_hot) | `make edges` |
+| Loop delay tr, CLK to b, with the release flop | 39.2 ns (tt), 44.6 (ss_cold), 35.7 (ff_hot) | `make edges` |
 | Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 10 ps (tt) | `make edges` |
 | Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.73 V, 0.013 %FS (tt); 0.89 V, 0.34 %FS (ss_cold) | `make overload`, and the same bench at ss_cold |
 | S1 window at ss_cold, full scale | 1.07 to 1.58 V | `make mirrors` |
