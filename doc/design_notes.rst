@@ -858,8 +858,9 @@ Rows and results
      382-bit window is the one that reads it.
 
    The whole loop on transistors was not run with the specification's tone on this
-   change; that record is still to be built. The model's SNDR moved by 0.1 dB or
-   less at each corner (74.6, 75.1 and 74.0 dB in the 5 uA range).
+   change; that record is still to be built. The model's SNDR moved by 0.3 dB or
+   less at each corner (74.6, 75.1 and 74.0 dB in the 5 uA range, 76.4, 76.1 and
+   75.6 dB in the 50 uA range).
 
 Failures met:
 
