@@ -121,8 +121,8 @@ window, so V1 rests after two DAC pulses and V2 climbs to its rail (open item):
 Performance
 -----------
 
-Every row below was judged in the CI run of 2026-12-25 (``signoff run
-signoff/urbsigma.toml`` on a clean clone of commit bed5461) at tt, ss_cold and
+Every row below was judged in the CI run of 2026-12-26 (``signoff run
+signoff/urbsigma.toml`` on a clean clone of commit 19518f3) at tt, ss_cold and
 ff_hot, and the worst value is given. "Transistors" means the whole modulator or
 the named block with the drawn unit array extracted (capacitance only) and the
 other blocks as schematics. Rows marked "project" are the project's own, beside

@@ -183,17 +183,24 @@ side (about 30 s each alone). The `agreement` command took 241 s alone at tt and
 `flow` command 134 to 198 s alone and 351 s inside the CI run, and the `decimator`
 command about 25 s. `make datasheet` took 7 min 51 s.
 
-The whole CI run (`.ci/run` with CI=true on a clean clone of commit bed5461 with an
-empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
-configurations) took 60 min 33 s of wall time, against an aim of 30 minutes, and
-ended SIGNOFF PASS on both configurations. Of that, the modulator's rows took
-1244 s (inside them the `model` command 9 min 10 s a corner, `agreement` 355 s and
-`flow` 351 s, side by side) and its three planted faults 2377 s (the 30-sample
-ratio at three corners with the wrong range switch, and the model at three
-corners with the short C2). The aim is missed, and the miss stands in
-`signoff/pending` (ci-time). Three earlier runs of the same benches, on commits
-that did not land, took 50 min 7 s, 50 min 12 s and 63 min 8 s, so the run time
-moves by a quarter from one run to the next on this machine.
+One `step` run (one corner, one range, 290 clocks) took 2 min 52 s with other runs
+sharing the machine, and a `swing` run about 5 minutes a corner, since every point
+of its DC sweeps needs gmin stepping.
+
+The whole CI run (`.ci/run` with CI=true on a clean clone of commit 19518f3 with
+an empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
+configurations) took 90 min 3 s of wall time, against an aim of 30 minutes, and
+ended SIGNOFF OPEN on signoff/urbsigma.toml (the three rows listed in
+`signoff/pending` open, the faults caught) and SIGNOFF PASS on
+signoff/unit_array.toml. For its first 47 minutes a transfer sweep (two workers)
+shared the machine. The modulator's rows took 2716 s, now with 12 dc runs a corner
+for the low levels, 2 for 0.95 FS and 2 step runs, and its three planted faults
+2673 s (the 30-sample ratio at three corners with the wrong range switch, and the
+model at three corners with the short C1). The CI run of bed5461, before these
+rows, took 60 min 33 s (rows 1244 s, faults 2377 s), and three earlier runs of
+those benches 50 min 7 s, 50 min 12 s and 63 min 8 s, so the run time moves by a
+quarter from one run to the next on this machine. The aim is missed, and the miss
+stands in `signoff/pending` (ci-time).
 
 ## Tools
 
