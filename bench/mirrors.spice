@@ -63,7 +63,9 @@ foreach dv -0.05 0 0.05
 end
 
 * S1 WINDOW AT FULL SCALE
-* Edges where the output current has fallen by 0.3 %, against the +-50 mV window about VCM.
+* Edges where the output current has fallen by 0.3 %, against the +-50 mV window about VCM. Each
+* edge is bisected on operating points: a DC sweep needs gmin stepping at every point, and two
+* 2 mV sweeps took a minute of this deck's 70 s, in every mismatch sample.
 alter vs1 dc = 1.30
 alter vrange dc = 0
 alter isig dc = 5e-6
@@ -72,10 +74,24 @@ alter vbb dc = $supplyv
 op
 let centre = -i(vs1)
 set centrev = $&centre
-dc vs1 0.6 1.3 0.002
-let share = -i(vs1) / $centrev
-meas dc s1_min_v when share=0.997 rise=1
+set lowv = 0.6
+set highv = 1.3
+repeat 14
+  let middle = ($lowv + $highv) / 2
+  set middlev = $&middle
+  alter vs1 dc = $middlev
+  op
+  let share = -i(vs1) / $centrev
+  if share < 0.997
+    set lowv = $middlev
+  else
+    set highv = $middlev
+  end
+end
+let s1_min_v = ($lowv + $highv) / 2
 set s1minv = $&s1_min_v
+echo "s1_min_v = $s1minv"
+
 alter isig dc = 0
 alter vb dc = $supplyv
 alter vbb dc = 0
@@ -83,11 +99,25 @@ alter vs1 dc = 1.30
 op
 let centre = i(vs1)
 set centrev = $&centre
-dc vs1 1.3 3.0 0.002
-let share = i(vs1) / $centrev
-meas dc s1_max_v when share=0.997 fall=1
+set lowv = 1.3
+set highv = 3.0
+repeat 14
+  let middle = ($lowv + $highv) / 2
+  set middlev = $&middle
+  alter vs1 dc = $middlev
+  op
+  let share = i(vs1) / $centrev
+  if share < 0.997
+    set highv = $middlev
+  else
+    set lowv = $middlev
+  end
+end
+let s1_max_v = ($lowv + $highv) / 2
+set s1maxv = $&s1_max_v
+echo "s1_max_v = $s1maxv"
 let window_low_mv = (1.25 - $s1minv) * 1e3
-let window_high_mv = (s1_max_v - 1.35) * 1e3
+let window_high_mv = ($s1maxv - 1.35) * 1e3
 echo "window_low_mv = $&window_low_mv"
 echo "window_high_mv = $&window_high_mv"
 
