@@ -43,15 +43,15 @@ xm36 holdn_p1 setb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.
 xm37 holdn hold holdn_p1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * LOOP DELAY
-* The ramp is precharged at once and discharged through the resistor, and the detector trips close
-* to the nfet threshold. The trip point moves against the RC product over the corners (low threshold
-* and high VDDA where R and C are smallest), which keeps tr between 35 and 45 ns.
+* The ramp is precharged at once and discharged through the resistor, and the detector trips at
+* about 0.36 VDDA over every corner. The timing capacitor is a gate rather than a MIM, because the
+* rc corners move the MIM together with the poly resistor while the gate stays within 1 %.
 xm40 ramp clki vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xm41 ramp clki rtop vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xr40 rtop vss vss sky130_fd_pr__res_high_po w=0.35 l=140 ; about 140 kOhm, sets tr at typical
-xc40 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xm42 trip ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 ; strong, pins the trip point near Vt
-xm43 trip ramp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; weak, also limits crowbar current
+xr40 rtop vss vss sky130_fd_pr__res_high_po w=0.35 l=138 ; about 140 kOhm, sets tr at typical
+xm48 vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=7 ad=5 as=5 pd=21 ps=21 ; about 200 fF, in inversion above the trip point
+xm42 trip ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; long pair, limits crowbar current on the slow ramp
+xm43 trip ramp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=4 ad=0.35 as=0.35 pd=2.4 ps=2.4 ; ratio flattens the trip fraction over ss and ff
 xm44 tripn trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xm45 tripn trip vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xm46 en tripn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
