@@ -12,9 +12,9 @@ proc dc_deck {range level} {
         ".include $netlist"] $body] \n]\n
 }
 
-# Each transistor run works in a folder of its own with one ngspice thread. The block decks of
-# the model run beside them in the bench folder.
-proc start_dc_runs {directory} {
+# Each transistor run works in a folder of its own with one ngspice thread, and the runs go one
+# after another, since signoff keeps a worker on every core.
+proc run_dc {directory} {
     global agreement_levels
     set runs {}
     foreach range {0 1} {
@@ -24,7 +24,7 @@ proc start_dc_runs {directory} {
             file mkdir $folder
             write_spiceinit $folder
             write_file [file join $folder dc.sp] [dc_deck $range $level]
-            start_job $folder dc "ngspice -b dc.sp"
+            run_job $folder dc "ngspice -b dc.sp"
             lappend runs [list $range $level $folder]
         }
     }
@@ -35,20 +35,17 @@ proc agreement_main {} {
     global agreement_levels model_settings
     lassign [model_environment] directory
     set started [clock milliseconds]
-    set runs [start_dc_runs $directory]
+    set runs [run_dc $directory]
     set parameters [characterise $directory]
     compile_model $directory
     set capacitance [dict get $model_settings bench_capacitance]
     write_parameters [file join $directory params.txt] $parameters $capacitance 1
-    set jobs {}
     foreach entry $runs {
         lassign $entry range level folder
-        lappend jobs [list $folder dc]
         set tag model_${range}_$level
-        lappend jobs [start_model $directory $tag params.txt $tag.bits [concat \
-            [timing_arguments] +range=$range +level=$level +skip=32 +count=64]]
+        run_model $directory $tag params.txt $tag.bits [concat \
+            [timing_arguments] +range=$range +level=$level +skip=32 +count=64]
     }
-    wait_jobs $jobs
 
     set lines {}
     set worst 0.0

@@ -105,39 +105,11 @@ proc deck_text {name levels header netlist} {
     return [join [concat $lines $body] \n]\n
 }
 
-# BACKGROUND JOBS
-# A job is a shell command run in its folder, which leaves its exit code in TAG.rc. Jobs are
-# waited for by polling, half a second at a time, up to an hour.
-proc start_job {folder tag command} {
-    file delete -force [file join $folder $tag.rc]
-    exec sh -c "cd '$folder' && { $command ; } > $tag.log 2>&1; echo \$? > $tag.rc" &
-}
-
-proc wait_jobs {jobs} {
-    set waiting $jobs
-    set polls 0
-    while {[llength $waiting] > 0} {
-        after 500
-        incr polls
-        if {$polls > 7200} {
-            error "jobs still running after an hour: $waiting"
-        }
-        set still {}
-        foreach job $waiting {
-            lassign $job folder tag
-            set rc [file join $folder $tag.rc]
-            if {![file exists $rc] || [string trim [lindex [read_lines $rc] 0]] eq ""} {
-                lappend still $job
-            }
-        }
-        set waiting $still
-    }
-    foreach job $jobs {
-        lassign $job folder tag
-        set code [string trim [lindex [read_lines [file join $folder $tag.rc]] 0]]
-        if {$code ne "0"} {
-            error "$tag in $folder exited with $code (see $tag.log)"
-        }
+# JOBS
+# A job is a shell command run in its folder, with its output in TAG.log.
+proc run_job {folder tag command} {
+    if {[catch {exec sh -c "cd '$folder' && { $command ; } > $tag.log 2>&1"} message]} {
+        error "$tag in $folder failed (see $tag.log): $message"
     }
 }
 
@@ -150,21 +122,17 @@ proc check_spice_log {path} {
     }
 }
 
-# Runs the decks side by side, each ngspice on one thread. A deck fails on a non-zero exit,
-# an error line in its log or an output file without its end line.
+# Runs the decks one after another, each ngspice on one thread. signoff already keeps a worker
+# on every core, so decks started side by side here only crowd the machine. A deck fails on a
+# non-zero exit, an error line in its log or an output file without its end line.
 proc run_decks {directory names} {
     global model_decks
     lassign [model_environment] signoff_dir header netlist
     write_spiceinit $directory
-    set jobs {}
     foreach name $names {
         write_file [file join $directory $name.sp] \
             [deck_text $name [dict get $model_decks $name] $header $netlist]
-        start_job $directory $name "ngspice -b $name.sp"
-        lappend jobs [list $directory $name]
-    }
-    wait_jobs $jobs
-    foreach name $names {
+        run_job $directory $name "ngspice -b $name.sp"
         check_spice_log [file join $directory $name.log]
     }
 }
@@ -572,12 +540,10 @@ proc compile_model {directory} {
         [file join $model_root model urbsigma_model.sv] [file join $model_root model model_tb.sv]
 }
 
-# Starts the compiled model on a parameter file. Its bits go to OUT, its messages to TAG.log.
-proc start_model {directory tag parameters_path out arguments} {
+# Runs the compiled model on a parameter file. Its bits go to OUT, its messages to TAG.log.
+proc run_model {directory tag parameters_path out arguments} {
     file delete -force $out
-    start_job $directory $tag \
-        "vvp -n model.vvp +params=$parameters_path +out=$out [join $arguments]"
-    return [list $directory $tag]
+    run_job $directory $tag "vvp -n model.vvp +params=$parameters_path +out=$out [join $arguments]"
 }
 
 # Bits of a finished model run, as a list of 0 and 1.
@@ -641,18 +607,16 @@ proc model_main {} {
     foreach key {c1 a1 r2 c2 a2 i_dac1 i_dac2 tr offset q_pulse noise_low noise_high noise_ota1} {
         lappend lines [figure_line model_$key [dict get $parameters $key]]
     }
-    set jobs {}
     foreach range {0 1} {
         foreach capacitance [dict get $model_settings capacitances] {
             set tag tone_${range}_$capacitance
             write_parameters [file join $directory params_$tag.txt] $parameters $capacitance $seed
-            lappend jobs [start_model $directory $tag params_$tag.txt $tag.bits [concat \
+            run_model $directory $tag params_$tag.txt $tag.bits [concat \
                 [timing_arguments] +range=$range +skip=[dict get $model_settings settle] \
                 +count=[dict get $model_settings count] \
-                +tone_hz=[format %.10f [tone_frequency]] +amplitude=0.25 +mean=0.5]]
+                +tone_hz=[format %.10f [tone_frequency]] +amplitude=0.25 +mean=0.5]
         }
     }
-    wait_jobs $jobs
 
     foreach {range name} {0 low 1 high} {
         set worst {}
