@@ -143,13 +143,27 @@ module urbsigma_model (
         endcase
     endfunction
 
+    // The search starts from the segment found last time in the same table, since the input
+    // moves little between steps. The tables rise, so the segment is the one a search from the
+    // first point would find.
+    integer segment[2];  // mirror table, reset table
+
+    function automatic real table_input(input integer which, input integer k);
+        return (which < RESET_V1) ? mirror_in[range_now][k] : reset_in[range_now][k];
+    endfunction
+
     function automatic real lookup(input integer which, input real x);
-        integer k, count;
+        integer k, count, kind;
         real    x0, x1, t;
         count = (which < RESET_V1) ? mirror_count[range_now] : reset_count[range_now];
-        k = 0;
-        while (k < count - 1 && ((which < RESET_V1) ? mirror_in[range_now][k+1]
-                                                     : reset_in[range_now][k+1]) < x) k++;
+        kind = (which < RESET_V1) ? 0 : 1;
+        // An unknown count (range not yet driven at time 0) leaves k at 0, as a search from the
+        // first point would.
+        if (segment[kind] >= 0 && segment[kind] < count) k = segment[kind];
+        else k = 0;
+        while (k > 0 && table_input(which, k) >= x) k--;
+        while (k < count - 1 && table_input(which, k + 1) < x) k++;
+        segment[kind] = k;
         if (count == 1) return table_value(which, range_now, 0);
         if (k == count - 1) k = count - 2;
         x0 = (which < RESET_V1) ? mirror_in[range_now][k] : reset_in[range_now][k];
@@ -228,6 +242,8 @@ module urbsigma_model (
     // TIME BASE
     initial begin
         read_parameters();
+        segment[0] = 0;
+        segment[1] = 0;
         en1 = 0.0;
         en2 = 0.0;
         in_s1 = 0.0;
