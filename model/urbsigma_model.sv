@@ -166,8 +166,8 @@ module urbsigma_model (
         segment[kind] = k;
         if (count == 1) return table_value(which, range_now, 0);
         if (k == count - 1) k = count - 2;
-        x0 = (which < RESET_V1) ? mirror_in[range_now][k] : reset_in[range_now][k];
-        x1 = (which < RESET_V1) ? mirror_in[range_now][k+1] : reset_in[range_now][k+1];
+        x0 = table_input(which, k);
+        x1 = table_input(which, k + 1);
         t = (x - x0) / (x1 - x0);
         if (t < 0.0) t = 0.0;
         if (t > 1.0) t = 1.0;
