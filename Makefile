@@ -54,16 +54,24 @@ flow:
 edges noise mirrors loops dacq tone wakeup step swing: $(BUILT)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
 
-# Shortest bench of each block at the crossings of process, supply, temperature and passives
+# Shortest bench of each block at the crossings of process, supply, temperature and passives.
+# signoff sim exits non-zero when a row misses, and a miss is part of the record, so the sweep
+# goes on past it. A bench that printed no figures at a crossing fails the target at the end.
 CROSSINGS := ss_cold_rc_typ ff_hot_low_vdd ss_rc_low_cold ss_rc_low_hot ff_rc_high_cold ff_rc_high_hot
-CROSSING_BENCHES := ota1 ota2 loops mirrors tone wakeup edges dc
+CROSSING_BENCHES := ota1 ota2 loops mirrors tone wakeup edges swing dc
 
 crossings: $(BUILT)
+	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.txt || exit 1; \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
 	done; done
 	grep -h '^row' build/crossings/*.txt
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		grep -q "^$$bench $$corner" build/crossings/$$bench.$$corner.txt || \
+			{ echo "crossings: $$bench printed no figures at $$corner" >&2; status=1; }; \
+	done; done; exit $$status
 
 # Bitstream mean over the input range at typical, both ranges, RSTN released at a falling CLK edge
 TRANSFER_LEVELS := 0.01,0.02,0.05,0.1,0.15,0.2,0.25,0.3,0.37,0.4,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.8,0.85,0.9,0.95
