@@ -39,6 +39,8 @@ RSTN     input      VDDA logic          low forces b = 0, shorts C1 and C2 and s
 RANGE    input      VDDA logic, static  low 5 uA, high 50 uA full scale
 BS       output     VDDD logic          bitstream, 1 while DAC1 feeds the first
                                         integrator; changes tr after a rising CLK edge
+                                        (35.4 to 44.5 ns over the corners and the
+                                        crossings)
 CLKD     output     VDDD logic          CLK through its own level shifter, loaded as
                                         BS; the decimator's clock
 =======  =========  ==================  ================================================
@@ -350,7 +352,7 @@ valid   1      one-clock strobe with each new word, every 128 clocks
 The decimator goes through the stock OpenROAD flow on sky130hd
 (``flow/run.tcl``), timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate. BS is
 constrained from 27 to 60 ns after the rising clock, which covers the skew of BS
-against CLKD that the edges bench measures (35.1 to 45.6 ns at the corners) and
+against CLKD that the edges bench measures (34.8 to 45.7 ns at the corners) and
 the loop delay at the crossings.
 
 Layout

@@ -901,3 +901,34 @@ Deck copies without the start-up file
    A dc deck copied out of a signoff run folder and run without signoff's
    ``.spiceinit`` (``ngbehavior=hsa`` among its settings) read 2.57 %FS where the
    same deck under signoff read 4.37. Every waveform copy is run with that file.
+
+Sign-off run time
+-----------------
+
+The clean-clone CI runs of the built specification took 50 to 90 minutes against
+the 30-minute aim. Three causes were found by timing single benches at tt with
+``signoff sim`` (``/usr/bin/time`` around each):
+
+Mirror window sweeps in every mismatch sample
+   The mirrors bench took 69 s at tt, of which 66 s went to the two 2 mV DC
+   sweeps that find the S1 window (every point needs gmin stepping). The bench
+   runs 30 mismatch samples at each corner for range_ratio_mismatch and again
+   under the range switch fault, 186 runs in all, so the window alone cost about
+   200 CPU-minutes a CI run while no row reads it. Each edge is now bisected on
+   operating points, fourteen halvings of 0.6 to 1.3 V and of 1.3 to 3.0 V, and
+   the deck takes about 5 s. The edges agree with the sweeps within 0.1 mV
+   (1.0722 and 1.5982 V at ss_cold, 1.0041 and 2.0270 V at tt).
+
+Commands that crowd the machine
+   The ``model`` and ``agreement`` commands started their seven block decks,
+   twelve dc runs and four Icarus runs side by side, on top of signoff's own
+   worker on every core. They now run them one after another. Alone at tt the
+   ``model`` command took 953 s this way (decks 7.5 minutes, the ``dacq`` deck
+   235 s of them, and four tone runs of 133 120 clocks at about two minutes
+   each).
+
+Model table search
+   Every 50 ns step of the model searched its 27-point mirror table from the
+   first point. The search now starts from the segment found last, which gives
+   the same segment because the tables rise. A 16 384-clock tone run gave the
+   same bits in 11.8 s against 15.5 s before.

@@ -57,7 +57,7 @@ blocks as schematics.
      - moderate
      - Retiming latch clocked tr after CLK drives the steering pairs
      - ``edges`` bench, V2 - VCM from 1 to 300 mV of both signs
-     - Recorded at tt: tr 39.2 ns, input-dependent edge spread 10 ps, rise-to-fall spread 30 ps
+     - Recorded at tt: tr 38.8 ns, input-dependent edge spread 15 ps, rise-to-fall spread 40 ps (``make edges``, with the delay on a gate capacitor)
    * - R7
      - OTA1 gain and phase margin at the corners
      - moderate
@@ -75,7 +75,7 @@ blocks as schematics.
      - moderate
      - BS comes from the retiming latch; the decimator samples on the falling edge
      - ``edges`` bench (BS delay); flow rows with an input delay of 0 to 50 ns
-     - BS follows CLKD by 35.1 to 45.6 ns at the corners (``edges``). The decimator samples BS on the falling edge; the flow's SDC gives BS 27 to 60 ns after the rising edge, and the flow rows give 189.9 ns of setup and 0.26 ns of hold slack with a 5 % derate (CI run of bed5461). The decimator testbench also checks that BS is quiet for 200 ns before each falling CLKD edge.
+     - BS follows CLKD by 34.8 to 45.7 ns at the corners (``edges``). The decimator samples BS on the falling edge; the flow's SDC gives BS 27 to 60 ns after the rising edge, and the flow rows give 189.9 ns of setup and 0.26 ns of hold slack with a 5 % derate (CI run of bed5461). The decimator testbench also checks that BS is quiet for 200 ns before each falling CLKD edge.
    * - R10
      - Over-range input drives IIN to junction breakdown
      - moderate
@@ -135,7 +135,7 @@ blocks as schematics.
      - moderate
      - CLKD through a second level shifter
      - ``edges`` bench, BS-to-CLKD skew
-     - Done. CLKD leaves through its own level shifter with 20 fF, as BS does. BS follows CLKD by 38.6 to 40.4 ns (tt), 43.7 to 45.6 ns (ss_cold) and 35.1 to 36.9 ns (ff_hot) (``edges``). The flow's SDC constrains BS from 27 to 60 ns, which also covers tr at the crossings.
+     - Done. CLKD leaves through its own level shifter with 20 fF, as BS does. BS follows CLKD by 38.2 to 40.0 ns (tt), 43.8 to 45.7 ns (ss_cold) and 34.8 to 36.6 ns (ff_hot) (``edges``). The flow's SDC constrains BS from 27 to 60 ns, which also covers tr at the crossings.
    * - W8
      - Loop margins thin before drawing
      - low

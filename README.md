@@ -32,8 +32,8 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 | CLK | input | VDDA logic | 2 MHz; the rising edge samples V2 |
 | RSTN | input | VDDA logic | low forces b = 0, shorts C1 and C2 and enables the DAC wake-up kick; hold low through power-up and for 8 us after VDDA and IREF are valid (wake-up 4.6 us at worst); asynchronous, and b stays 0 after the release until tr after the first rising CLK edge, so the first DAC pulse carries the first decision taken after the release |
 | RANGE | input | VDDA logic, static | low 5 uA, high 50 uA full scale |
-| BS | output | VDDD logic | 1 while the DAC feeds S1; changes tr after a rising CLK edge (35 to 45 ns at the corners, 28 to 58 ns at the crossings); sample it on the falling edge |
-| CLKD | output | VDDD logic | CLK through a level shifter of its own, loaded as BS, the decimator's clock; BS follows its rising edge by 35.1 to 45.6 ns at the corners (`edges`) |
+| BS | output | VDDD logic | 1 while the DAC feeds S1; changes tr after a rising CLK edge (35.4 to 44.5 ns at the corners and the crossings); sample it on the falling edge |
+| CLKD | output | VDDD logic | CLK through a level shifter of its own, loaded as BS, the decimator's clock; BS follows its rising edge by 34.8 to 45.7 ns at the corners (`edges`) |
 
 ## Results
 
@@ -92,10 +92,10 @@ Other recorded runs, outside the rows:
 | Wake-up time, VDDA and IREF valid to DAC1 within 0.1 % and every bias settled | 3.0 us (tt), 4.6 (ss_cold), 3.4 (ff_hot) | signoff run, `wakeup` |
 | Integrator swing, where S1 or S2 leaves its centre by 1 mV: V1 low to high, V2 low to high | 0.40 to 2.69 V, 0.34 to 2.97 V (tt); 0.32 to 2.61, 0.27 to 2.73 (ss_cold); 0.53 to 2.42, 0.44 to 3.18 (ff_hot) | `make swing` |
 | Centring sink against DAC2 | 0.116 uA (tt), 0.118 (ss_cold), 0.115 (ff_hot) against 0.231 uA (tt) | signoff run, `ota1`; `model` deck |
-| Loop delay tr, CLK to b, with the release flop | 39.2 ns (tt), 44.6 (ss_cold), 35.7 (ff_hot) | `make edges` |
-| Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 10 ps (tt) | `make edges` |
+| Loop delay tr, CLK to b, with the release flop | 38.8 ns (tt), 44.5 (ss_cold), 35.4 (ff_hot); 35.7 to 44.4 at the six crossings | `make edges`; `make crossings` |
+| Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 15 ps (tt) | `make edges` |
 | Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.73 V, 0.013 %FS (tt); 0.89 V, 0.34 %FS (ss_cold) | `make overload`, and the same bench at ss_cold |
-| S1 window at ss_cold, full scale | 1.07 to 1.58 V | `make mirrors` |
+| S1 window at ss_cold, full scale | 1.07 to 1.60 V | `make mirrors` |
 
 `make waves` plots the loop nodes at ss_cold in the 50 uA range
 (doc/step_ss_cold.png and doc/release_ss_cold.png). Through the step from 0.9 to
