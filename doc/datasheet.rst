@@ -80,7 +80,7 @@ RSTN may rise at any phase of CLK. A flop clocked by CLK releases the loop at th
 next rising edge, so b stays 0 until tr after that edge and the first DAC pulse
 carries the first decision taken with the integrators free. At light load the range
 mirror reaches its operating point slowly. At 0.05 FS in the 50 uA range the
-64-clock mean after 32 settling clocks reads 4.9 %FS low at ss_cold (0.46 and
+64-clock mean after 32 settling clocks reads 4.9 %FS low at ss_cold (0.55 and
 0.37 %FS at worst at tt and ff_hot). With RSTN released at 40 us, 36 us after the
 supply ramp, the same level read within 0.4 %FS at tt. This is an open item.
 
@@ -108,10 +108,14 @@ Steps
 -----
 
 The step bench drops the input from 0.9 to 0.05 FS in 100 ns and raises it again
-97 clocks later. 32 clocks after each step the 64-clock mean is within 1.89 %FS
-(step down, ff_hot, 50 uA range) and 0.44 %FS (step up) at every corner, and V1
-and V2 stay inside their swings. The figure shows the loop nodes at ss_cold in
-the 50 uA range (``make waves``).
+97 clocks later. 32 clocks after each step the 64-clock mean is within 1.73 %FS
+(step down, ss_cold, 5 uA range) and 1.52 %FS (step up, ss_cold, 50 uA range) at
+every corner, and V1 and V2 stay inside their swings. How far V1 and V2 travel
+after the step down depends on how many 1s are still in flight when the input
+falls: with a loop delay 0.3 ns longer the same step at ff_hot in the 50 uA range
+took V2 to 2.75 V and read 1.89 %FS. A step at several phases of the pattern is
+an open item. The figure shows the loop nodes at ss_cold in the 50 uA range
+(``make waves``, made before the loop delay moved to its gate capacitor).
 
 .. image:: step_ss_cold.png
 
@@ -124,7 +128,7 @@ Performance
 -----------
 
 Every row below was judged in the CI run of 2026-12-26 (``signoff run
-signoff/urbsigma.toml`` on a clean clone of commit 19518f3) at tt, ss_cold and
+signoff/urbsigma.toml`` on a clean clone of commit b2605ba) at tt, ss_cold and
 ff_hot, and the worst value is given. "Transistors" means the whole modulator or
 the named block with the drawn unit array extracted (capacitance only) and the
 other blocks as schematics. Rows marked "project" are the project's own, beside
@@ -140,23 +144,23 @@ the specification's.
      - Source
    * - DC error at 0.37 FS, typical, both ranges
      - 1 %FS
-     - 0.029 %FS
+     - 0.065 %FS
      - tt, 50 uA
      - transistors
    * - DC error at 0.37 FS, every corner, both ranges
      - 2 %FS
-     - 0.211 %FS
-     - ss_cold, 50 uA
+     - 0.116 %FS
+     - ff_hot, 50 uA
      - transistors
    * - DC error at 0.25 and 0.75 FS (project)
      - 2 %FS
-     - 0.135 %FS
-     - ff_hot, 0.25 FS, 5 uA
+     - 0.242 %FS
+     - ff_hot, 0.75 FS, 5 uA
      - transistors
    * - DC error at 0.95 FS (project)
      - 2 %FS
-     - 0.350 %FS
-     - ss_cold, 50 uA
+     - 0.142 %FS
+     - tt, 50 uA
      - transistors
    * - DC error at 0.02 and 0.05 FS, three release phases (project)
      - 2 %FS
@@ -165,18 +169,18 @@ the specification's.
      - transistors
    * - Step from 0.9 to 0.05 FS and back, error 32 clocks after the step (project)
      - 2 %FS
-     - 1.89 %FS
-     - ff_hot, step down, 50 uA
+     - 1.73 %FS, at one phase of the loop's pattern
+     - ss_cold, step down, 5 uA
      - transistors
    * - V1 and V2 within their swings less 50 mV from the release, 0.02 to 0.95 FS (project)
-     - 0.58 to 2.37 V, 0.49 to 2.68 V
+     - 0.60 to 2.20 V, 0.49 to 2.49 V
      - V2 3.03 V, missed
      - ss_cold, 0.02 FS
      - transistors
    * - V1 and V2 within their swings less 50 mV after the steps (project)
-     - 0.58 to 2.37 V, 0.49 to 2.68 V
-     - V2 2.75 V, missed
-     - ff_hot, step down, 50 uA
+     - 0.60 to 2.20 V, 0.49 to 2.49 V
+     - V2 1.96 V, at one phase of the loop's pattern
+     - ss_cold, step down, 5 uA
      - transistors
    * - Start-up at zero input from the wrong state
      - 2 %FS
@@ -255,7 +259,7 @@ the specification's.
      - model
    * - SNDR, 50 uA range
      - 72 dB
-     - 75.6 dB
+     - 75.3 dB
      - ff_hot
      - model
    * - SNDR, 5 uA range (stretch)
@@ -265,13 +269,13 @@ the specification's.
      - model
    * - SNDR, 50 uA range (stretch)
      - 80 dB
-     - 75.6 dB, missed
+     - 75.3 dB, missed
      - ff_hot
      - model
    * - Model against transistors, 6 levels x 2 ranges
      - 1 %FS
-     - 0.379 %FS
-     - tt, 0.05 FS, 50 uA
+     - 0.663 %FS
+     - tt, 0.1 FS, 5 uA
      - model and transistors
    * - Gain drift, -40 to 125 C (stretch)
      - 0.3 %

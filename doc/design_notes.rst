@@ -195,38 +195,115 @@ bench of each block there with ``signoff sim``, outside CI.
 
 A first pass on the first-cut netlists met every row at all six crossings except
 startup at ss_rc_low_cold (2.28 %FS), which was the slow DAC wake-up (finding
-W1). The table holds the runs on the present netlists. Some benches were not run
-at every crossing, and those cells say so.
+W1). The tables hold every bench at every crossing, each one ``signoff sim
+crossings/crossings.toml`` run as ``make crossings`` makes it, with the extracted
+unit array. The runs are on commit b11e8ab (the loop delay on its gate capacitor)
+or later, except loops, mirrors and tone, which hold no comparator and ran on
+31b3431, the commit before the delay changed.
 
-===============  ============  ========  =======  =======  =========  ==============  ==================
-Crossing         OTA1 gain,    OTA2 PM   Wake-up  tr (ns)  Mirror     Loops, 5 uA /   dc error, worst of
-                 PM (dB, deg)  (deg)     (us)              HD2 (dBc)  50 uA / DAC     0, 0.25, 0.37 and
-                                                                      (deg)           0.75 FS (%FS)
-===============  ============  ========  =======  =======  =========  ==============  ==================
-ss_cold_rc_typ   64.8, 67.9    68.4      4.0      35.6     -84.1      69.9/80.6/57.6  not run
-ff_hot_low_vdd   63.9, 66.2    68.1      3.1      35.2     not run    not run         0.229
-ss_rc_low_cold   64.2, 66.2    66.8      3.4      27.8     not run    not run         0.120
-ss_rc_low_hot    62.8, 66.0    67.3      3.2      33.8     not run    not run         not run
-ff_rc_high_cold  66.4, 66.8    68.1      2.2      48.4     not run    not run         not run
-ff_rc_high_hot   64.3, 67.4    69.2      4.7      58.3     -71.9      not run         not run
-===============  ============  ========  =======  =======  =========  ==============  ==================
+===============  ============  =======  =======  =======  =========  ==============  ================
+Crossing         OTA1 gain,    OTA2 PM  Wake-up  tr (ns)  Mirror     Loops, 5 uA /   Mirrors: ratio
+                 PM (dB, deg)  (deg)    (us)              HD2 (dBc)  50 uA / DAC     error (%), S1
+                                                                     (deg)           window (V)
+===============  ============  =======  =======  =======  =========  ==============  ================
+ss_cold_rc_typ   64.0, 66.9    66.7     3.99     40.3     -84.1      69.8/80.1/57.5  0.013, 1.07-1.60
+ff_hot_low_vdd   61.6, 65.0    66.1     3.04     37.9     -85.0      64.9/80.5/60.0  0.037, 0.91-1.89
+ss_rc_low_cold   62.9, 65.0    64.8     3.34     35.7     -77.2      67.6/79.7/57.2  0.013, 1.07-1.60
+ss_rc_low_hot    60.8, 64.8    65.3     3.19     39.0     -84.6      64.4/80.5/59.8  0.036, 0.95-1.81
+ff_rc_high_cold  66.0, 65.8    66.5     2.29     40.6     -93.9      72.9/80.8/57.7  0.014, 1.04-2.29
+ff_rc_high_hot   63.5, 66.4    67.5     4.70     44.4     -72.0      68.0/81.5/60.5  0.037, 0.91-2.49
+===============  ============  =======  =======  =======  =========  ==============  ================
 
-OTA, wake-up and tr figures are from ``signoff sim crossings/crossings.toml`` with
-the present DAC and the input stage, the rest with the final netlists (extracted
-unit array). At the two dc crossings that were run the loop regulates from its
-first clock, V2 stays between 0.62 and 1.89 V, and startup reads 0.026 %FS. The
-cells marked "not run" were left out for lack of machine time, and mirrors was
-not run at any crossing on the present netlists (the first pass on the first cut
-met its rows at all six, with a systematic ratio error of 0.55 % at the hot
-crossings that finding W3 then mended).
+The Wilson output rows hold with 0.0028 % at worst. The whole modulator on the dc
+bench runs every case of the dc rows at each crossing (22 runs), and the swing
+bench gives where each summing node leaves its centre:
 
-* The loop delay tr spans 27.8 to 58.3 ns against 35 to 45 ns at the sign-off
-  corners, because R and C of the delay and the trip point no longer move against
-  each other. The loop and the decimator's falling-edge sample tolerate it, and
-  the pin table states the range. It stands in ``signoff/pending``
-  (loop-delay-crossings) until the model has shown the loop at 58 ns.
-* HD2 of the range mirror reads -71.9 dBc in the 50 uA range at ff_rc_high_hot,
-  over the -80 dBc budget (finding I1, pending input-hd2-crossings).
+===============  ===========  =============  ==================  ===========  ===========
+Crossing         dc error,    dc error,      V2 highest at 0.02  V1 swing     V2 swing
+                 0 to 0.95    0.02 and 0.05  and 0.05 FS; V2     (V)          (V)
+                 FS (%FS)     FS (%FS)       lowest at 0.95 (V)
+===============  ===========  =============  ==================  ===========  ===========
+ss_cold_rc_typ   0.30         1.94           3.04; 1.08          0.33-2.58    0.27-2.73
+ff_hot_low_vdd   0.24         1.16           2.75; 0.94          0.53-2.30    0.43-2.56
+ss_rc_low_cold   0.35         1.94           3.04; 0.78          0.35-2.53    0.27-2.73
+ss_rc_low_hot    1.02         1.94           3.04; 0.21          0.54-2.26    0.44-2.55
+ff_rc_high_cold  0.37         4.93           3.65; 1.17          0.31-3.14    0.28-3.36
+ff_rc_high_hot   0.14         1.94           3.23; 1.18          0.50-2.75    0.44-3.18
+===============  ===========  =============  ==================  ===========  ===========
+
+The dc error at 0.02 FS is the level itself at every crossing, as at the corners,
+since the 64-clock window holds no 1 there. What the crossings show:
+
+* The loop delay holds 35.7 to 44.4 ns (below).
+* HD2 of the range mirror misses its -80 dBc budget at ff_rc_high_hot (-72.0 dBc)
+  and ss_rc_low_cold (-77.2 dBc) in the 50 uA range (finding I1). The model at
+  those two crossings, taking the mirror's charge from its own decks there, reads
+  70.1 dB (50 uA) and 74.2 dB (5 uA) at ff_rc_high_hot and 73.2 and 74.5 dB at
+  ss_rc_low_cold, so the first misses the 72 dB of sndr_high (pending
+  input-hd2-crossings).
+* After the release at 0.02 FS V2 climbs to 2.75 to 3.65 V at every crossing, the
+  same light-load wake as at the corners (pending room_v2_high), and at
+  ff_rc_high_cold 0.05 FS in the 50 uA range reads 4.93 %FS as ss_cold does
+  (pending dc_error_low).
+* At ss_rc_low_hot, low R2 and C2 enlarge V2's excursion near full scale, and V2
+  falls to 0.21 V after the release at 0.95 FS in the 50 uA range, under its
+  0.49 V bound (pending crossing-room-top-v2); that crossing's 0.95 FS reads 1.02
+  %FS in the 5 uA range.
+* ss_rc_low_hot also has the lowest V1 top (2.26 V) and V2 top (2.55 V) of all,
+  and the highest V1 bottom (0.54 V), so the loop room rows now take their bounds
+  from it (finding W18): V1 from 0.60 to 2.20 V and V2 up to 2.49 V. V2's bottom
+  bound stays at 0.49 V, set by ff_hot and ff_rc_high_hot (0.44 V).
+* OTA1's gain reads 60.8 dB at ss_rc_low_hot, 0.8 dB over its row.
+
+Loop delay
+   The first delay discharged a 9 by 9 um MIM capacitor through 140 kOhm of
+   res_high_po, and an inverter with a strong nfet tripped near the nfet
+   threshold. Over the three corners the threshold's shift moved against R and C,
+   but the kit moves the MIM with the poly resistor in its rc corners, so at the
+   crossings the two added: tr read 27.8 ns at ss_rc_low_cold and 58.3 ns at
+   ff_rc_high_hot, outside the 30 to 50 ns that the loop and the release flop
+   were planned for. The passives alone, from decks of the resistor and the
+   capacitors at the corners and crossings (not kept in the repository):
+
+   =========================================  ========  ========  ========  =======
+   Element                                    Lowest    Typical   Highest   Spread
+   =========================================  ========  ========  ========  =======
+   res_high_po, 0.35 by 140 um (kOhm)         112.4     140.3     175.3     1.56
+   cap_mim_m3_1, 9 by 9 um (fF)               146       167       191       1.31
+   nfet_g5v0d10v5 gate, 10 by 10 um (fF)      287       289       290       1.01
+   =========================================  ========  ========  ========  =======
+
+   R times C with the MIM spreads by 2.04 between its ends against 50/30 for the
+   window, so no trip point can hold the window with a MIM. The timing capacitor
+   is now an nfet gate (W=10 L=7, about 200 fF, in inversion down to the trip
+   point) on 0.35 by 138 um of res_high_po, and a trip inverter of long devices
+   (nfet W=0.42 L=4, pfet W=0.7 L=4) switches at 0.34 to 0.38 of VDDA at every
+   corner, so tr follows R alone. tr now reads 38.8 ns at tt, 44.5 ns at ss_cold
+   and 35.4 ns at ff_hot (``make edges``, 39.2, 44.6 and 35.7 ns before) and
+   35.7 to 44.4 ns at the crossings. The StrongARM's decision, the overlap of the
+   steering gates and the reset state are unchanged, and the comparator draws
+   -0.8 to +0.3 uA more than before.
+
+   Two sizings failed on the way. A trip pfet of 1.2 um let the trip fraction
+   follow the threshold shift (0.38 at ss, 0.43 at ff), so the delay alone spanned
+   34.4 to 46.7 ns; at 0.7 um the fraction stays within 0.34 to 0.38. A 290 fF
+   gate added 0.6 to 0.8 uA of supply current, because the ramp is recharged from
+   near 0 V every clock; 200 fF with the longer resistor does not.
+
+   Note that the kit's g5v0d10v5 models keep the gate oxide thickness fixed over
+   ss and ff, so the gate's 1 % spread is the model's. An oxide tolerance of a few
+   percent adds to tr's spread, against about 5 ns of room at each end of the
+   window. An estimate of tr's mismatch from 20 seeded runs of the delay alone (a
+   deck not kept) gave 0.22 ns sigma at ss_cold and 0.14 ns at ff_hot.
+
+   The model's SNDR moved by 0.3 dB or less at each corner with the new tr (Real-
+   number model, below). The whole loop on transistors was not run with the
+   specification's tone on this change, because that record (4096 clocks at
+   reltol 1e-4) is still to be built as a target of its own. One dc run at tt,
+   0.37 FS in the 5 uA range, was plotted after the change: S1 and S2 stay at VCM,
+   V1 between 1.09 and 1.41 V and V2 between 1.25 and 1.40 V from the first clock
+   after the release, and it reads 0.004 %FS. The wake-up is unchanged (2.97,
+   4.64 and 3.42 us at tt, ss_cold and ff_hot, ``wakeup``).
 
 Review of the input stage
 -------------------------
@@ -604,15 +681,18 @@ R2 (MOhm)                      1.500        1.605        1.404
 C2 (pF)                        1.340        1.509        1.180
 DAC1 (uA)                      5.010        5.004        5.018
 DAC2 (uA)                      0.231        0.234        0.228
-tr (ns)                        39.3         44.6         35.7
+tr (ns)                        38.9         44.6         35.4
 Charge lost per pulse (fC)     0.60         0.31         0.83
 Mirror and DAC noise, 5 uA     151 pA       151 pA       153 pA
-SNDR, 5 uA, worse of the two   74.6 dB      75.1 dB      74.0 dB
-SNDR, 50 uA, worse of the two  76.4 dB      76.1 dB      75.6 dB
+SNDR, 5 uA, worse of the two   74.7 dB      75.2 dB      74.0 dB
+SNDR, 50 uA, worse of the two  76.1 dB      76.3 dB      75.3 dB
 =============================  ===========  ===========  ===========
 
-Before the rescaling (the CI run of commit bed5461) the SNDR read 74.7, 75.1 and
-74.1 dB in the 5 uA range and 76.2, 76.4 and 75.4 dB in the 50 uA range.
+These are from the CI run of b2605ba, with the loop delay on its gate capacitor.
+With the MIM delay (CI run of 19518f3) tr read 39.3, 44.6 and 35.7 ns and the SNDR
+74.6, 75.1 and 74.0 dB in the 5 uA range and 76.4, 76.1 and 75.6 dB in the 50 uA
+range. Before the rescaling (the CI run of commit bed5461) the SNDR read 74.7,
+75.1 and 74.1 dB in the 5 uA range and 76.2, 76.4 and 75.4 dB in the 50 uA range.
 
 The comparator deck reads a hysteresis of -0.1, -0.3 and -0.1 mV at tt, ss_cold
 and ff_hot, one to three of its 0.1 mV ramp steps: the latch leans slightly
@@ -622,15 +702,17 @@ sign; against V2 swings of about 0.5 V it does not move the SNDR.
 The SNDR is the worse of 0.1 pF and 10 pF at IIN. A first tt run, made while the
 S2 conductance still counted R2 twice (below), gave 74.4 and 76.1 dB.
 
-The command bench ``agreement`` runs the dc bench at 0.1, 0.3, 0.5, 0.7 and 0.9 FS
-in both ranges on transistors, each in its own folder with one ngspice thread,
-beside the model decks, and starts the model from the same reset state and the
-same release-to-first-clock time. At tt the worst difference of the weighted
-means was 0.568 %FS, at 0.1 FS in the 50 uA range (transistors 0.1051, model
-0.0994). The other nine points lie within 0.19 %FS. The difference at 0.1 FS is the
-transistors' own error at low input (0.59 %FS in ``make transfer``, the open
-input-range item), which the model does not show. The run took 241 s of wall time
-with 16 ngspice runs on 8 cores, and 355 s inside the CI run of commit bed5461.
+The command bench ``agreement`` runs the dc bench at 0.05, 0.1, 0.3, 0.5, 0.7 and
+0.9 FS in both ranges on transistors, each in its own folder with one ngspice
+thread, then the model decks, one after another, and starts the model from the
+same reset state and the same release-to-first-clock time. In the CI run of
+b2605ba the worst difference of the weighted means was 0.663 %FS, at 0.1 FS in the
+5 uA range (transistors 0.1013, model 0.0947), and the other eleven points lie
+within 0.38 %FS. In the run of 19518f3, with the MIM delay, the worst was 0.379
+%FS at 0.05 FS in the 50 uA range, so a 0.4 ns change of tr moves single 64-clock
+means by a few tenths of a percent at low levels, where the window holds few 1s.
+The command took 1758 s inside the CI run of b2605ba, its twelve dc runs alone
+about 20 minutes.
 
 The C2 fault (C2 drawn 18.15 um by 1.815 um) gives the model 0.072 pF for C2 and
 an SNDR of 60.9 dB (5 uA) and 61.1 dB (50 uA) at tt (run on a patched copy). In
@@ -902,6 +984,20 @@ Deck copies without the start-up file
    ``.spiceinit`` (``ngbehavior=hsa`` among its settings) read 2.57 %FS where the
    same deck under signoff read 4.37. Every waveform copy is run with that file.
 
+The step room depends on the step's phase
+   With the loop delay on its gate capacitor (0.3 ns shorter at ff_hot) the step
+   from 0.9 to 0.05 FS at ff_hot in the 50 uA range kept V2 at 1.61 V and read
+   0.09 %FS, where the same bench had given 2.75 V and 1.89 %FS. The step bench
+   with ``wave=1`` on both delays showed why: at 0.9 FS the bitstream is mostly 1s,
+   and with the old delay the step fell inside a run of 1s that went on for 2.6
+   clocks after it, so V1 fell to 0.85 V and, with no 1 possible until V1 came
+   back at the new input's 20 mV/us, V2 climbed for 15 us. With the new delay the
+   step fell just before a 0, and V1 stopped at 1.02 V. The shorter tr had changed
+   the loop's pattern over the 96 clocks before the step. Both runs are the same
+   circuit at different phases of its pattern, so the rows pass at one phase
+   while another misses. The pending row step-room-phase keeps it until the step
+   is run at several phases.
+
 Sign-off run time
 -----------------
 
@@ -932,3 +1028,10 @@ Model table search
    first point. The search now starts from the segment found last, which gives
    the same segment because the tables rise. A 16 384-clock tone run gave the
    same bits in 11.8 s against 15.5 s before.
+
+In the CI run of b2605ba the rows took 2056 s and the planted faults more than 1150 s
+after them (more than 53 minutes (it was in its last planted fault when this was written) in all, against 90 min 3 s for 19518f3). The ``agreement``
+command was the longest pole of the rows (1758 s, its dc runs 20 minutes and its
+decks 9 minutes). signoff runs a fault's corners two at a time, so the model under
+the short C1 took two rounds of about 14 minutes. The model's own run time, the
+``dacq`` deck and the four Icarus tone runs, is what is left to shorten.

@@ -5,8 +5,9 @@ The plan was reviewed before design work against the specification, working
 concrete cases by hand. A second reading of the plan added two cases (S1 and S2),
 the review of the first circuit added W1 to W8, and a review of the range
 mirror's input stage, given only the specification and the change, added I1 to I6.
-The review of the built IP added W9 to W13 and, from a reading of the plan's new
-sections, P1 to P5; the rows below cover the start, the steps and the loop room.
+The review of the built IP added W9 to W21 and, from a reading of the plan's new
+sections, P1 to P5; the rows below cover the start, the steps, the loop room, the
+crossings and the run time.
 This table keeps each finding, the test or run that covers it, and where it stands.
 Figures name the run that made them. "signoff run" is the whole
 ``signoff run signoff/urbsigma.toml`` with the extracted unit array and the other
@@ -51,7 +52,7 @@ blocks as schematics.
      - serious
      - Agreement runs its transistor runs in parallel workers; faults aim at short benches
      - README records the wall time of each bench and of the whole run
-     - The ``agreement`` command runs its ten dc runs side by side, each in its own folder on one ngspice thread: 241 s alone and 355 s inside the CI run of bed5461. That whole CI run took 60 min 33 s against the 30-minute aim, most of it in the planted faults (2377 s); that miss stands in signoff/pending (ci-time).
+     - The ``agreement`` command runs its twelve dc runs and the model's block decks one after another, each in its own folder on one ngspice thread, since signoff already keeps a worker on every core: 1758 s (its dc runs 20 minutes, its decks 9 minutes) inside the CI run of b2605ba, the longest pole of that run. The README records each bench's runs and time; the whole run missed the 30-minute aim (pending ci-time).
    * - R6
      - DAC edges follow the comparator's decision time
      - moderate
@@ -202,3 +203,27 @@ blocks as schematics.
      - State the IIN compliance in the pin table
      - README pin table
      - Done: the pin table states 2.69 to 2.85 V
+   * - W12
+     - The crossings table was half empty: 19 of 42 cells not run, and mirrors at no crossing on the present netlists
+     - moderate
+     - Every cell run and recorded
+     - ``make crossings`` (every bench at every crossing, with swing added)
+     - Done: every bench at all six crossings (design notes, Crossings). Misses there are listed: HD2 at two crossings and the model's 70.1 dB in the 50 uA range at ff, 125 C, 3.6 V with high res and cap (input-hd2-crossings), V2 after the release at 0.02 FS (room_v2_high), 0.05 FS at ff, -40 C, 3.6 V (dc_error_low), V2 at 0.95 FS at ss, 125 C, 3.0 V with low res and cap (crossing-room-top-v2)
+   * - W18
+     - The room bounds came from the corners, not the crossings: V1 top 2.30 V and V2 top 2.56 V at ff, 125 C, 3.0 V, under the rows' 2.37 and 2.68 V
+     - moderate
+     - Bounds from the lowest swing top and highest swing bottom over corners and crossings, less 50 mV
+     - ``swing`` at every crossing (``make crossings``); the room rows
+     - Done: ss, 125 C, 3.0 V with low res and cap sets V1 at 0.544 to 2.255 V and V2's top at 2.549 V, so the rows hold V1 within 0.60 to 2.20 V and V2 under 2.49 V; V2's bottom stays at 0.49 V (ff_hot, 0.441 V)
+   * - W17
+     - CI near its landing limit and oversubscribed: 362 CPU-minutes, 28 ngspice processes on 8 cores while the model commands ran
+     - serious
+     - Each fault on the shortest bench whose row it fails; decks inside a command one after another; schedule in the README
+     - Clean-clone CI wall time
+     - Partly done: the mirrors bench bisects the S1 window (5 s a run against 69 s, over 183 runs), the ``model`` and ``agreement`` commands run their decks and model runs one after another, and the model's table search starts from its last segment. The range switch fault stays on range_ratio_mismatch, now a short bench, and the C1 fault on sndr_low, since one circuit fault must move a model figure. The CI run of b2605ba took more than 53 minutes (it was in its last planted fault when this was written) against 90 min 3 s for 19518f3; the 30-minute aim is still missed (pending ci-time)
+   * - P5
+     - The run time had no schedule: the model commands started their decks side by side, and the longest pole was not shown
+     - moderate
+     - A schedule in the README with each bench's runs, CPU time and the longest pole
+     - README, Run times
+     - Done: the table comes from the run folders of the CI run of b2605ba; the longest pole is the ``agreement`` command, then the ``model`` command under the short C1 after the rows

@@ -46,18 +46,18 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error at 0.37 FS, typical | 1 %FS | 0.0293 %FS (tt, 50 uA) | signoff run, `dc` |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.211 %FS (ss_cold, 50 uA) | signoff run, `dc` |
-| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.135 %FS (ff_hot, 0.25 FS, 5 uA) | signoff run, `dc` |
-| DC error at 0.95 FS, every corner (project) | 2 %FS | 0.350 %FS (ss_cold, 50 uA) | signoff run, `dc` |
-| DC error at 0.02 and 0.05 FS, three release phases, every corner (project) | 2 %FS | missed, 4.94 %FS (ss_cold, 0.05 FS, 50 uA); 0.46 (tt), 0.37 (ff_hot); pending | signoff run, `dc` |
-| Step from 0.9 to 0.05 FS, error after 32 clocks (project) | 2 %FS | 1.89 %FS (ff_hot, 50 uA) | signoff run, `step` |
-| Step from 0.05 to 0.9 FS, error after 32 clocks (project) | 2 %FS | 0.436 %FS (ff_hot, 5 uA) | signoff run, `step` |
-| V1 from the release, 0.02 and 0.05 FS, lowest (project) | 0.58 V min | 0.943 V (ss_cold) | signoff run, `dc` |
-| V2 from the release, 0.02 and 0.05 FS, highest (project) | 2.68 V max | missed, 3.03 V (ss_cold); pending | signoff run, `dc` |
-| V1 highest and V2 lowest from the release, 0.95 FS (project) | 2.37 V max, 0.49 V min | 1.62 V, 0.919 V (ff_hot) | signoff run, `dc` |
-| V1 lowest and V2 highest after the step down (project) | 0.58 V min, 2.68 V max | 0.852 V; missed, 2.75 V (ff_hot, 50 uA); pending | signoff run, `step` |
-| V1 highest and V2 lowest after the step up (project) | 2.37 V max, 0.49 V min | 1.79 V, 0.498 V (ff_hot, 50 uA) | signoff run, `step` |
+| DC error at 0.37 FS, typical | 1 %FS | 0.0654 %FS (tt, 50 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.116 %FS (ff_hot, 50 uA) | signoff run, `dc` |
+| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.242 %FS (ff_hot, 0.75 FS, 5 uA) | signoff run, `dc` |
+| DC error at 0.95 FS, every corner (project) | 2 %FS | 0.142 %FS (tt, 50 uA) | signoff run, `dc` |
+| DC error at 0.02 and 0.05 FS, three release phases, every corner (project) | 2 %FS | missed, 4.94 %FS (ss_cold, 0.05 FS, 50 uA); at 0.05 FS 0.55 (tt), 0.37 (ff_hot); pending | signoff run, `dc` |
+| Step from 0.9 to 0.05 FS, error after 32 clocks (project) | 2 %FS | 1.73 %FS (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
+| Step from 0.05 to 0.9 FS, error after 32 clocks (project) | 2 %FS | 1.52 %FS (ss_cold, 50 uA) | signoff run, `step` |
+| V1 from the release, 0.02 and 0.05 FS, lowest (project) | 0.60 V min | 0.943 V (ss_cold) | signoff run, `dc` |
+| V2 from the release, 0.02 and 0.05 FS, highest (project) | 2.49 V max | missed, 3.03 V (ss_cold), 2.70 (ff_hot); pending | signoff run, `dc` |
+| V1 highest and V2 lowest from the release, 0.95 FS (project) | 2.20 V max, 0.49 V min | 1.62 V, 0.896 V (ff_hot) | signoff run, `dc` |
+| V1 lowest and V2 highest after the step down (project) | 0.60 V min, 2.49 V max | 0.909 V, 1.96 V (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
+| V1 highest and V2 lowest after the step up (project) | 2.20 V max, 0.49 V min | 1.74 V, 0.828 V (tt, 50 uA) | signoff run, `step` |
 | Start-up at zero input from the wrong state | 2 %FS | 0.0322 %FS (ff_hot, 5 uA) | signoff run, `dc` at level 0 |
 | VDDA current, typical | 0.3 mA | 0.223 mA (tt, 5 uA) | signoff run, `dc` |
 | Wake-up time (project) | 10 us | 4.64 us (ss_cold) | signoff run, `wakeup` |
@@ -66,17 +66,17 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 | Second integrator phase margin | 55 deg | 63.9 deg (ff_hot) | signoff run, `ota2` |
 | Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 64.9 deg (ff_hot) | signoff run, `loops` |
 | Input Wilson phase margin, 50 uA range | 55 deg | 80.5 deg (ss_cold) | signoff run, `loops` |
-| DAC Wilson phase margin | 55 deg | 57.9 deg (ss_cold) | signoff run, `loops` |
+| DAC Wilson phase margin | 55 deg | 57.8 deg (ss_cold) | signoff run, `loops` |
 | Wilson output change over +-50 mV, 5 uA range | 0.3 % | 0.00201 % (ss_cold) | signoff run, `mirrors` |
 | Wilson output change over +-50 mV, 50 uA range | 0.3 % | 0.0022 % (ss_cold) | signoff run, `mirrors` |
 | Wilson output change over +-50 mV, DAC | 0.3 % | 0.0028 % (ss_cold) | signoff run, `mirrors` |
 | Range ratio error, 3 sigma of 30 samples at each corner, untrimmed | +-2 % | 1.52 % (ss_cold); 30 samples at each corner | signoff run, `mirrors` |
 | Range mirror HD2, 2 kHz at -6 dBFS, both ranges, 0.1 and 10 pF (project) | -80 dBc | -85.3 dBc (ff_hot) | signoff run, `tone` |
 | Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.0219 % (ff_hot) | signoff run, `mirrors` |
-| SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 74.0 dB (ff_hot); 74.6 (tt), 75.1 (ss_cold) | signoff run, `model` |
-| SNDR, model, 50 uA range | 72 dB | 75.6 dB (ff_hot); 76.4 (tt), 76.1 (ss_cold) | signoff run, `model` |
+| SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 74.0 dB (ff_hot); 74.7 (tt), 75.2 (ss_cold) | signoff run, `model` |
+| SNDR, model, 50 uA range | 72 dB | 75.3 dB (ff_hot); 76.1 (tt), 76.3 (ss_cold) | signoff run, `model` |
 | SNDR, model (stretch) | 80 dB | missed, 74.0 dB (ff_hot) | signoff run, `model` |
-| Model against transistors, weighted mean at 0.05 to 0.9 FS, both ranges | 1 %FS | 0.379 %FS (tt, 0.05 FS, 50 uA) | signoff run, `agreement` |
+| Model against transistors, weighted mean at 0.05 to 0.9 FS, both ranges | 1 %FS | 0.663 %FS (tt, 0.1 FS, 5 uA) | signoff run, `agreement` |
 | Decimator testbench failures, unknown bits after reset | 0, 0 | 0, 0 | signoff run, `decimator` |
 | Decimator flow: violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | 0, 0 ns, 0 ns | 0, 189.9 ns, 0.26 ns | signoff run, `flow` |
 
@@ -135,7 +135,10 @@ the loop's pattern there repeats over some 100 clocks and the first 1s fall in t
 settling clocks, so the row reads the level itself. The 64-clock window cannot
 resolve that level, and the decimator's 382-bit window is the one that reads it.
 At ss_cold the range mirror is still waking 32 clocks after the release at 0.05 FS
-in the 50 uA range (4.94 %FS, pending dc_error_low).
+in the 50 uA range (4.94 %FS, pending dc_error_low). The transfer sweep, the
+`make waves` plots and the datasheet plots were made before the loop delay moved
+to its gate capacitor (commit c08496f, tr 0.4 ns shorter at tt) and were not made
+again after it.
 
 The model, its agreement with the transistors, the decimator and its flow are
 described in the design notes, and doc/datasheet.rst holds the datasheet with its
@@ -145,14 +148,22 @@ with one side a tenth of its length (caught by sndr_low) and a decimator integra
 bit short (caught by decimator_bench). The layout fault sits in the unit array's
 own configuration.
 
-Open items stand in `signoff/pending`, which CI prints: the IIN peak in overload
-misses its 0.8 V aim at ss_cold; at 0.05 FS and below the range mirror is still
-waking 32 clocks after the release at ss_cold, so the low-input rows and V2's
-room there miss (dc_error_low, room_v2_high); V2 passes the shared 2.68 V bound
-after the step down at ff_hot (step_room_v2_high); the review of the input stage
-left four cases open (distortion at the crossings of passives against process,
-light-load stability, supply coupling, and the loop delay at the crossings); and
-the CI run is longer than its 30-minute aim.
+Open items stand in `signoff/pending`, which CI prints:
+
+- The IIN peak in overload misses its 0.8 V aim at ss_cold.
+- At 0.05 FS and below the range mirror is still waking 32 clocks after the
+  release at ss_cold (and at ff, -40 C, 3.6 V with high res and cap), so the
+  low-input rows and V2's room there miss (dc_error_low, room_v2_high).
+- The step bench steps the input at one phase of the loop's pattern. There V2
+  stays inside its bound after the step down, while at another phase the same step
+  took V2 to 2.75 V at ff_hot (step-room-phase).
+- At the crossing of ss, 125 C and 3.0 V with low res and cap, V2 falls under its
+  0.49 V bound at 0.95 FS (crossing-room-top-v2).
+- The review of the input stage left three cases open: distortion at the
+  crossings of passives against process, which takes the model to 70.1 dB in the
+  50 uA range at ff, 125 C, 3.6 V with high res and cap, light-load stability and
+  supply coupling.
+- The CI run is longer than its 30-minute aim (ci-time).
 
 ## Unit array layout
 
@@ -173,34 +184,36 @@ Wilson output row on the extracted netlist at every corner, and
 
 ## Run times
 
-Measured on this 8-core machine. One `dc` run (one corner, one range) takes about
-35 s of wall time on one core, one `tone` run (one corner, four cases) about 8 s and
-one `wakeup` run 13 s. One `model` run (one corner) took about 7 min 20 s with
-other runs sharing the machine: the block decks side by side (the `dacq` deck is
-the longest, 2 to 4 min), then four model runs of 133 120 clocks in Icarus side by
-side (about 30 s each alone). The `agreement` command took 241 s alone at tt and
-355 s inside the CI run (ten dc runs and the block decks side by side), the
-`flow` command 134 to 198 s alone and 351 s inside the CI run, and the `decimator`
-command about 25 s. `make datasheet` took 7 min 51 s.
+Measured on this 8-core machine, from the run folders of the CI run below (each
+run from its deck to its last file, with the machine full):
 
-One `step` run (one corner, one range, 290 clocks) took 2 min 52 s with other runs
-sharing the machine, and a `swing` run about 5 minutes a corner, since every point
-of its DC sweeps needs gmin stepping.
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| `dc` | 66 (22 a corner) | 7051 s | 157 s |
+| `model` | 3, and 3 under the short C1 | 2870 s, and more than 1936 s under the fault | 960 s |
+| `agreement` | 1 (12 dc runs, 7 block decks, 12 model runs, one after another) | 1758 s | 1758 s (dc runs 20 minutes, decks 9 minutes) |
+| `step` | 6 | 1561 s | 279 s |
+| `mirrors` | 93, and 90 under the wrong range switch | 515 s, and 518 s under the fault | 12 s |
+| `flow` | 1 | 280 s | 280 s |
+| `wakeup`, `loops`, `tone`, `ota1`, `ota2`, `decimator` | 16 | 371 s | 63 s (`decimator`) |
 
-The whole CI run (`.ci/run` with CI=true on a clean clone of commit 19518f3 with
+The longest pole of the rows is the `agreement` command, whose transistor runs
+and block decks go one after another. The planted faults start after the rows,
+and signoff runs a fault's corners two at a time, so the `model` command under the
+short C1 takes two rounds of about 14 minutes (its seven decks, then four tone
+runs of 133 120 clocks in Icarus at about two minutes each). `make crossings` takes the swing 5 to 7 minutes and the dc cases 4 to
+9 minutes a crossing, and `make datasheet` took 7 min 51 s.
+
+The whole CI run (`.ci/run` with CI=true on a clean clone of commit b2605ba with
 an empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
-configurations) took 90 min 3 s of wall time, against an aim of 30 minutes, and
-ended SIGNOFF OPEN on signoff/urbsigma.toml (the three rows listed in
-`signoff/pending` open, the faults caught) and SIGNOFF PASS on
-signoff/unit_array.toml. For its first 47 minutes a transfer sweep (two workers)
-shared the machine. The modulator's rows took 2716 s, now with 12 dc runs a corner
-for the low levels, 2 for 0.95 FS and 2 step runs, and its three planted faults
-2673 s (the 30-sample ratio at three corners with the wrong range switch, and the
-model at three corners with the short C1). The CI run of bed5461, before these
-rows, took 60 min 33 s (rows 1244 s, faults 2377 s), and three earlier runs of
-those benches 50 min 7 s, 50 min 12 s and 63 min 8 s, so the run time moves by a
-quarter from one run to the next on this machine. The aim is missed, and the miss
-stands in `signoff/pending` (ci-time).
+configurations) took more than 53 minutes (it was in its last planted fault when this was written) of wall time, against an aim of 30 minutes, and
+was still running its last planted fault when this was written, with the rows SIGNOFF OPEN (dc_error_low and room_v2_high failing, both pending). The modulator's rows took 2056 s and its planted faults more than 1150 s.
+Two step runs (one core each, at low priority) shared the machine for its first
+seven minutes. Before the changes of this run (the S1 window bisected in the
+mirrors bench, the commands' decks one after another, the model's table search)
+the run of 19518f3 took 90 min 3 s, with the rows at 2716 s and the faults at
+2673 s, and earlier runs took 50 to 68 minutes. The aim is still missed, and the
+miss stands in `signoff/pending` (ci-time).
 
 ## Tools
 
@@ -218,7 +231,7 @@ gnuplot (Debian's gnuplot-nox) the datasheet plots.
 | `make test` | the Tcl tests, the centroid check, then `signoff run` on signoff/urbsigma.toml and signoff/unit_array.toml |
 | `make overload` | 2 FS for 20 us, then 0.37 FS (5 uA range, tt) |
 | `make edges`, `make noise`, `make loops`, `make mirrors`, `make dacq`, `make tone`, `make wakeup` | one bench at tt, ss_cold and ff_hot |
-| `make crossings` | the shortest bench of each block at six crossings of process, supply, temperature and passives (crossings/crossings.toml, outside CI) |
+| `make crossings` | the shortest bench of each block, the swing and every case of the dc rows at six crossings of process, supply, temperature and passives (crossings/crossings.toml, outside CI; the swing takes 5 to 7 minutes and the dc cases 4 to 9 minutes on 8 cores at each crossing, the other benches under a minute each) |
 | `make transfer` | the dc bench at typical from 0.05 to 0.95 FS, both ranges |
 | `make layout` | draws the unit array in Magic into build/layout (about 0.5 s) |
 | `make centroid` | the layout, then the common-centroid check of its placement |
