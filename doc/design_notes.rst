@@ -1029,8 +1029,8 @@ Model table search
    the same segment because the tables rise. A 16 384-clock tone run gave the
    same bits in 11.8 s against 15.5 s before.
 
-In the CI run of b2605ba the rows took 2056 s and the planted faults more than 1150 s
-after them (more than 53 minutes (it was in its last planted fault when this was written) in all, against 90 min 3 s for 19518f3). The ``agreement``
+In the CI run of b2605ba the rows took 2056 s and the planted faults 1780 s
+after them (64 min 15 s in all, against 90 min 3 s for 19518f3). The ``agreement``
 command was the longest pole of the rows (1758 s, its dc runs 20 minutes and its
 decks 9 minutes). signoff runs a fault's corners two at a time, so the model under
 the short C1 took two rounds of about 14 minutes. The model's own run time, the

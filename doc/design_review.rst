@@ -220,7 +220,7 @@ blocks as schematics.
      - serious
      - Each fault on the shortest bench whose row it fails; decks inside a command one after another; schedule in the README
      - Clean-clone CI wall time
-     - Partly done: the mirrors bench bisects the S1 window (5 s a run against 69 s, over 183 runs), the ``model`` and ``agreement`` commands run their decks and model runs one after another, and the model's table search starts from its last segment. The range switch fault stays on range_ratio_mismatch, now a short bench, and the C1 fault on sndr_low, since one circuit fault must move a model figure. The CI run of b2605ba took more than 53 minutes (it was in its last planted fault when this was written) against 90 min 3 s for 19518f3; the 30-minute aim is still missed (pending ci-time)
+     - Partly done: the mirrors bench bisects the S1 window (5 s a run against 69 s, over 183 runs), the ``model`` and ``agreement`` commands run their decks and model runs one after another, and the model's table search starts from its last segment. The range switch fault stays on range_ratio_mismatch, now a short bench, and the C1 fault on sndr_low, since one circuit fault must move a model figure. The CI run of b2605ba took 64 min 15 s against 90 min 3 s for 19518f3; the 30-minute aim is still missed (pending ci-time)
    * - P5
      - The run time had no schedule: the model commands started their decks side by side, and the longest pole was not shown
      - moderate

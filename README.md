@@ -190,7 +190,7 @@ run from its deck to its last file, with the machine full):
 | Bench | Runs | Sum of run times | Longest run |
 |---|---|---|---|
 | `dc` | 66 (22 a corner) | 7051 s | 157 s |
-| `model` | 3, and 3 under the short C1 | 2870 s, and more than 1936 s under the fault | 960 s |
+| `model` | 3, and 3 under the short C1 | 2870 s, and about 2600 s under the fault | 960 s |
 | `agreement` | 1 (12 dc runs, 7 block decks, 12 model runs, one after another) | 1758 s | 1758 s (dc runs 20 minutes, decks 9 minutes) |
 | `step` | 6 | 1561 s | 279 s |
 | `mirrors` | 93, and 90 under the wrong range switch | 515 s, and 518 s under the fault | 12 s |
@@ -206,8 +206,8 @@ runs of 133 120 clocks in Icarus at about two minutes each). `make crossings` ta
 
 The whole CI run (`.ci/run` with CI=true on a clean clone of commit b2605ba with
 an empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
-configurations) took more than 53 minutes (it was in its last planted fault when this was written) of wall time, against an aim of 30 minutes, and
-was still running its last planted fault when this was written, with the rows SIGNOFF OPEN (dc_error_low and room_v2_high failing, both pending). The modulator's rows took 2056 s and its planted faults more than 1150 s.
+configurations) took 64 min 15 s of wall time, against an aim of 30 minutes, and
+ended SIGNOFF OPEN on signoff/urbsigma.toml (dc_error_low and room_v2_high open, both pending, and the three faults caught) and SIGNOFF PASS on signoff/unit_array.toml. The modulator's rows took 2056 s and its planted faults 1780 s.
 Two step runs (one core each, at low priority) shared the machine for its first
 seven minutes. Before the changes of this run (the S1 window bisected in the
 mirrors bench, the commands' decks one after another, the model's table search)
