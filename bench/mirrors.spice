@@ -88,6 +88,10 @@ repeat 14
     set highv = $middlev
   end
 end
+* An edge outside the interval leaves its end unmoved, which must not pass as a figure.
+if $lowv <= 0.6
+  echo "Error: the lower S1 window edge lies below 0.6 V, outside the bisection"
+end
 let s1_min_v = ($lowv + $highv) / 2
 set s1minv = $&s1_min_v
 echo "s1_min_v = $s1minv"
@@ -112,6 +116,9 @@ repeat 14
   else
     set lowv = $middlev
   end
+end
+if $highv >= 3.0
+  echo "Error: the upper S1 window edge lies above 3.0 V, outside the bisection"
 end
 let s1_max_v = ($lowv + $highv) / 2
 set s1maxv = $&s1_max_v
