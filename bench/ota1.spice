@@ -103,6 +103,11 @@ alter iprobe acmag = 1
 ac dec 20 10 1g
 let vs2 = v(s1)
 let iprobe2 = vprobe#branch
+* C1 sets the first integrator's coefficient. Run 2's current into S1 flows through C1 with the
+* loop closed, so V1 over it at 1 kHz is 1/(2 pi f C1).
+let v1_per_a = mag(v(v1))
+meas ac z1k find v1_per_a at=1k
+let c1_pf = 1e12 / (2 * pi * 1e3 * z1k)
 let q = 2*(ac2.iprobe1*vs2 - ac2.vs1*iprobe2) - ac2.vs1 - iprobe2
 let loop = -1/(1 - 1/q)
 let loopdb = db(loop)
@@ -116,5 +121,6 @@ let gm_ms = ac1.gm_ms
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
 echo "gm_ms = $&gm_ms"
+echo "c1_pf = $&c1_pf"
 .endc
 .end

@@ -49,6 +49,27 @@ module urbsigma_model (
         $fatal(1);
     endtask
 
+    // Words of a line, counted here since $sscanf's count on a line shorter than its format
+    // differs between simulators (Icarus gives the items read, Verilator -1). Blanks are
+    // compared by their codes: Icarus split "hysteresis" at its t when a byte was compared
+    // with the literal "\t".
+    function automatic int word_count(input string line);
+        int  words;
+        bit  in_word;
+        byte c;
+        words = 0;
+        in_word = 0;
+        for (int k = 0; k < line.len(); k++) begin
+            c = line[k];
+            if (c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13) in_word = 0;
+            else if (!in_word) begin
+                in_word = 1;
+                words++;
+            end
+        end
+        return words;
+    endfunction
+
     task automatic read_parameters();
         string  path, line;
         logic [8*32-1:0] key;
@@ -62,11 +83,12 @@ module urbsigma_model (
         mirror_count[1] = 0;
         reset_count[0] = 0;
         reset_count[1] = 0;
-        while ($fgets(line, file)) begin
-            count = $sscanf(line, "%s %f %f %f %f", key, x0, x1, x2, x3);
-            if (count <= 0 || line.substr(0, 0) == "#") continue;
+        while ($fgets(line, file) != 0) begin
+            if (line.substr(0, 0) == "#" || word_count(line) == 0) continue;
+            if ($sscanf(line, "%s", key) != 1) fail({"no key: ", line});
             if (key == "mirror" || key == "reset") begin
-                if (count != 5) fail({"table line needs four numbers: ", line});
+                if (word_count(line) != 5 || $sscanf(line, "%s %f %f %f %f", key, x0, x1, x2, x3) != 5)
+                    fail({"table line needs four numbers: ", line});
                 index = int'(x0);
                 if (index < 0 || index > 1) fail({"range must be 0 or 1: ", line});
                 if (key == "mirror") begin
@@ -84,7 +106,8 @@ module urbsigma_model (
                 end
                 continue;
             end
-            if (count != 2) fail({"expected one value: ", line});
+            if (word_count(line) != 2 || $sscanf(line, "%s %f", key, x0) != 2)
+                fail({"expected one value: ", line});
             seen++;
             case (key)
                 "vcm":          vcm = x0;

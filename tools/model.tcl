@@ -534,16 +534,29 @@ proc write_parameters {path parameters capacitance seed} {
 
 # MODEL RUNS
 
+# The model is compiled by Verilator, on one job. A tone run of 133120 clocks took about two
+# minutes in Icarus and takes about 1.3 s compiled (17 s to build), with the same bits, noise
+# included, on the nominal parameters of tests/cases. Any warning stops the build. Delays that
+# may be zero at run time (BS after the DACs, CLKD) keep the zero-delay scheduling.
 proc compile_model {directory} {
     global model_root
-    exec iverilog -g2012 -o [file join $directory model.vvp] \
-        [file join $model_root model urbsigma_model.sv] [file join $model_root model model_tb.sv]
+    set build [file join $directory model_build]
+    file delete -force $build
+    if {[catch {exec verilator --binary --timing --sched-zero-delay --build-jobs 1 \
+            --Mdir $build --top-module model_tb -o model \
+            [file join $model_root model urbsigma_model.sv] \
+            [file join $model_root model model_tb.sv] 2>@1} output]} {
+        error "verilator failed: [join [lrange [split $output \n] 0 19] \n]"
+    }
+    if {![file executable [file join $build model]]} {
+        error "verilator built no model in $build"
+    }
 }
 
 # Runs the compiled model on a parameter file. Its bits go to OUT, its messages to TAG.log.
 proc run_model {directory tag parameters_path out arguments} {
     file delete -force $out
-    run_job $directory $tag "vvp -n model.vvp +params=$parameters_path +out=$out [join $arguments]"
+    run_job $directory $tag "model_build/model +params=$parameters_path +out=$out [join $arguments]"
 }
 
 # Bits of a finished model run, as a list of 0 and 1.
