@@ -75,19 +75,16 @@ cclkd clkd 0 20f
 .ic v(xdut.xcmp.hold)=1 v(xdut.xcmp.holdn)=0 v(xdut.xcmp.q)=1 v(xdut.xcmp.qn)=0 v(xdut.v2)=0
 
 * SOLVER
-* KLU and a 10 ns step limit. The run is bound by device evaluation at forced time points (35866
-* points in 60 us with the old 2 ns limit, two thirds of the time in matrix loads), and the loop's
-* edges get short steps from the truncation error anyway. On a run at 0.05 and at 0.3 FS (50 uA
-* range, tt) the 10 ns limit took 48 to 52 s against 112 to 116 s for the 2 ns limit with the same
-* load on the machine, and KLU 75 s against 102 s for Sparse alone; err_pct moved by no more
-* between 2 and 10 ns than it does between reltol 1e-3 and 1e-4 at either limit (0.09 %FS at
-* most, a bit that moves in the 64-clock window), and the V1 and V2 extremes by up to 45 mV,
-* as the bit pattern moves (design notes, "Solver of the dc bench"). The limit sits just under
-* the output step: with the loop quiet before the first clock, steps of exactly the output step
-* landed under an attosecond short of the clock breakpoint, and ngspice stopped with "timestep
-* too small".
+* KLU, which this ngspice has but uses only when asked: a run at 0.05 FS in the 5 uA range at tt
+* took 75 s against 102 s with Sparse. The run is bound by device evaluation at the time points
+* that the step limit forces (35866 points in 60 us, two thirds of the time in matrix loads), but
+* the limit stays: with 10 ns the figure at 0.5 FS in the 50 uA range read 1.64 %FS against
+* 0.03 %FS at reltol 1e-4, where 2 ns read 0.07 %FS (design notes, "Solver of the dc bench").
+* The limit sits just under the 2 ns output step. With the loop quiet before the first clock,
+* steps of exactly 2 ns landed under an attosecond short of the clock breakpoint, and ngspice
+* stopped with "timestep too small".
 .options klu
-.tran 10n {first+(96+194*step)*period+50n} 0 9.999n
+.tran 2n {first+(96+194*step)*period+50n} 0 1.999n
 
 .control
 save v(range_flag) v(vddd_flag) v(first_flag) v(step_flag) v(wave_flag) v(rstn) v(xdut.b) v(iin) v(vdda) v(bs) v(clk) i(vinmeas) i(vrefmeas) i(vddameas) v(xdut.s1) v(xdut.s2) v(xdut.v1) v(xdut.v2) v(vcm)
