@@ -1035,3 +1035,72 @@ command was the longest pole of the rows (1758 s, its dc runs 20 minutes and its
 decks 9 minutes). signoff runs a fault's corners two at a time, so the model under
 the short C1 took two rounds of about 14 minutes. The model's own run time, the
 ``dacq`` deck and the four Icarus tone runs, is what is left to shorten.
+
+The CI run of 3e5d033 on the project's CI machine failed on the spec stage after
+4000 s. The ``agreement`` command had taken 1758 s on the CI run of b2605ba and
+1668 s alone at tt here (``signoff sim agreement --corner tt``, 0.66 %FS), against
+the 30-minute time-out that signoff sets for a command bench, so a slightly
+slower machine ends it unmeasured. Three changes followed:
+
+Model in Verilator
+   The model is compiled by Verilator (``--binary --timing``, one build job) in
+   place of Icarus. A tone run of 133 120 clocks takes 1.3 s against 88 s, with
+   the same bits, noise included (the nominal parameters of tests/cases with
+   noise added, and the three corners of ``signoff sim model``, whose SNDR
+   figures came out as in the CI run of 3e5d033 to the last digit: 73.99192 dB at
+   ff_hot in the 5 uA range). Building takes about 17 s. Verilator's ``$sscanf``
+   returns -1 when a line holds fewer items than its format, where Icarus
+   returns the count read, so the parameter reader now counts a line's words
+   itself. Comparing a byte with the literal ``"\t"`` in Icarus matched the
+   letter t (``hysteresis`` read as three words), so the blanks are compared by
+   their codes. The decimator bench still runs the model in Icarus.
+
+Solver of the dc bench
+   A dc run spends two thirds of its time loading device models at time points
+   forced by its 2 ns step limit (``rusage``: 35 866 points in 60 us, 116 180
+   iterations, 66 s of 93 s in matrix loads, at 0.05 FS in the 5 uA range, tt).
+   ngspice here was built with KLU but uses Sparse unless asked; KLU took that
+   run from 102 s to 75 s. KLU cannot run ``.noise``, so it is set in the dc deck
+   only, not for all simulations. A longer step limit was tried on the decks of
+   the ``agreement`` command at tt, several settings at once on the machine
+   (err_pct, %FS):
+
+   ==========================  ======  ======  ======  ===========
+   Setting (all with KLU)      0.05    0.3     0.5     Time
+   ==========================  ======  ======  ======  ===========
+   reltol 1e-4, 2 ns limit     0.010   0.043   0.028   124-170 s
+   reltol 1e-4, 10 ns limit    0.010   0.052   0.066   101-125 s
+   reltol 3e-4, 10 ns limit            0.052   0.066   77-80 s
+   reltol 1e-3, 2 ns limit     0.085   0.043   0.066   96-116 s
+   reltol 1e-3, 10 ns, trtol 1 0.010   0.043   0.066   87-98 s
+   reltol 1e-3, 10 ns, Gear    0.010   0.043   1.449   64-90 s
+   reltol 1e-3, 5 ns limit             0.146   0.217   54-67 s
+   reltol 1e-3, 10 ns limit    0.010   0.138   1.638   38-52 s
+   ==========================  ======  ======  ======  ===========
+
+   Levels in the 50 uA range. The figure moves by a bit of the 64-clock window
+   (0.08 to 0.1 %FS) with most changes of the setting, as the loop's bit pattern
+   moves, but at 0.5 FS the 10 ns limit at reltol 1e-3 read 1.64 %FS where reltol
+   1e-4 reads 0.03 %FS: far more than a tenth of any margin. The clean-clone CI
+   run of b5a2df6, which had the 10 ns limit, took 21 min 32 s and failed
+   model_agreement at 1.52 %FS (transistors 0.482 against the model's 0.497 at
+   that point) and the step rows at ff_hot in the 50 uA range (3.50 %FS after the
+   step down, V2 up to 2.74 V). Every setting that kept the figure within a tenth
+   of its margin cost about as much time as the 2 ns limit, so the deck keeps
+   the 2 ns limit at reltol 1e-3 and only adds KLU.
+
+Faults aimed at rows of their own
+   The short C1 failed only the model's SNDR rows, so it reran the model at every
+   corner (two rounds of 14 minutes). The ota1 bench now reads C1 from the first
+   integrator's transimpedance at 1 kHz in its second probe run (12.51 pF at tt,
+   14.04 pF at ss_cold, 11.06 pF at ff_hot), and the row c1_capacitance holds it
+   to 10 to 16.5 pF: the model with C1 scaled from 0.7 to 1.5 times its corner
+   value (parameters of ``signoff sim model`` at each corner, 10 pF source) held
+   72 dB at every corner from 0.8 to 1.5 times, 72.99 dB at 0.8 times at ff_hot
+   in the 5 uA range being the lowest, and fell to 71.2 dB at 0.7 times there.
+   Under the fault the row reads 1.13 to 1.52 pF. The wrong range switch failed
+   only the 30-sample ratio row; range_ratio_nominal holds the ratio error with
+   no mismatch to 0.5 %, what the 3-sigma mismatch budget of 1.5 % leaves of the
+   2 %, and reads 11.1 % under the fault. Both run on benches that the rows
+   already run at every corner, so they add no run; ``signoff run --only faults``
+   caught all three faults, each in seconds.
