@@ -1104,3 +1104,33 @@ Faults aimed at rows of their own
    2 %, and reads 11.1 % under the fault. Both run on benches that the rows
    already run at every corner, so they add no run; ``signoff run --only faults``
    caught all three faults, each in seconds.
+
+Agreement under a full machine
+   With KLU and the 2 ns limit, the clean-clone CI run of e64debc took 34 min 51 s
+   and failed on the agreement command, which signoff ended at its 30-minute
+   time-out: alone at tt the command had taken 1668 s, but with signoff's workers
+   on the seven other cores each of its dc runs took about 105 s against 75 s
+   alone (66 dc runs of the rows: 6669 s, 101 s each), and its seven decks about
+   ten minutes. Runs at the 10 ns limit with ``trtol=1``, which kept the figure
+   at the three points tried, took as long as the 2 ns limit with the machine
+   full (84 to 103 s against 80 to 91 s, four of each at once), so no setting
+   tried shortens it. The configuration
+   now doubles signoff's time-outs (``patience = 2``). The clean-clone CI run of
+   ca97b2b then took 33 min 39 s: the rows 1936 s, of which the ``agreement``
+   command ran 1725 s from 144 s (0.47 %FS), and the faults 60 s. The command's
+   twelve transistor runs and seven decks one after another stay the longest
+   pole, and the CI run stays over its 30-minute aim (ci-time in
+   signoff/pending).
+
+Room after the step up
+   The same run missed step_room_v2_low at ff_hot in the 50 uA range: V2 fell to
+   0.472 V after the step from 0.05 to 0.9 FS, under the 0.49 V bound (the swing
+   bottom at ff_hot, 0.441 V, less 50 mV). The plotted run (``signoff sim step
+   --corner ff_hot --at range=1 --at wave=1``) shows why: the step lands while
+   the 0.05 FS pattern holds b at 0, so for three clocks the 4.5 uA that the
+   mirror now gives S1 charges C1 with nothing against it and V1 climbs from 1.19
+   to 1.78 V; with b then held at 1 the net current is only 0.5 uA, so V1 comes
+   back at 0.04 V/us over 15 us, and V2 integrates that excursion. It passed in
+   earlier runs at other phases of the pattern, as the step down did
+   (step-room-phase). It stands in signoff/pending; a step near full scale has
+   little current to recover with, which a step at several phases will show.

@@ -220,10 +220,10 @@ blocks as schematics.
      - serious
      - Each fault on the shortest bench whose row it fails; decks inside a command one after another; schedule in the README
      - Clean-clone CI wall time
-     - Partly done: the mirrors bench bisects the S1 window (5 s a run against 69 s, over 183 runs), the ``model`` and ``agreement`` commands run their decks and model runs one after another, and the model's table search starts from its last segment. The range switch fault stays on range_ratio_mismatch, now a short bench, and the C1 fault on sndr_low, since one circuit fault must move a model figure. The CI run of b2605ba took 64 min 15 s against 90 min 3 s for 19518f3; the 30-minute aim is still missed (pending ci-time)
+     - Partly done: the mirrors bench bisects the S1 window (5 s a run against 69 s, over 183 runs), the ``model`` and ``agreement`` commands run their decks and model runs one after another, the model runs in Verilator (1.3 s a tone run against about two minutes in Icarus), the dc deck takes KLU, and the two circuit faults fail rows of their own on short benches (c1_capacitance from ``ota1``, range_ratio_nominal from ``mirrors``; 60 s for all three faults). The CI run of ca97b2b took 33 min 39 s against 64 min 15 s for b2605ba; the ``agreement`` command's serial chain (1725 s) is the longest pole and needs signoff's time-outs doubled, and the 30-minute aim is still missed (pending ci-time)
    * - P5
      - The run time had no schedule: the model commands started their decks side by side, and the longest pole was not shown
      - moderate
      - A schedule in the README with each bench's runs, CPU time and the longest pole
      - README, Run times
-     - Done: the table comes from the run folders of the CI run of b2605ba; the longest pole is the ``agreement`` command, then the ``model`` command under the short C1 after the rows
+     - Done: the table comes from the run folders of the CI run of ca97b2b; the longest pole is the ``agreement`` command (1725 s from 144 s into the rows)

@@ -46,18 +46,18 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error at 0.37 FS, typical | 1 %FS | 0.0654 %FS (tt, 50 uA) | signoff run, `dc` |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.116 %FS (ff_hot, 50 uA) | signoff run, `dc` |
-| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.242 %FS (ff_hot, 0.75 FS, 5 uA) | signoff run, `dc` |
-| DC error at 0.95 FS, every corner (project) | 2 %FS | 0.142 %FS (tt, 50 uA) | signoff run, `dc` |
-| DC error at 0.02 and 0.05 FS, three release phases, every corner (project) | 2 %FS | missed, 4.94 %FS (ss_cold, 0.05 FS, 50 uA); at 0.05 FS 0.55 (tt), 0.37 (ff_hot); pending | signoff run, `dc` |
-| Step from 0.9 to 0.05 FS, error after 32 clocks (project) | 2 %FS | 1.73 %FS (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
-| Step from 0.05 to 0.9 FS, error after 32 clocks (project) | 2 %FS | 1.52 %FS (ss_cold, 50 uA) | signoff run, `step` |
+| DC error at 0.37 FS, typical | 1 %FS | 0.0903 %FS (tt, 5 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.735 %FS (ss_cold, 50 uA) | signoff run, `dc` |
+| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.148 %FS (ff_hot, 0.75 FS, 5 uA) | signoff run, `dc` |
+| DC error at 0.95 FS, every corner (project) | 2 %FS | 0.256 %FS (ss_cold, 50 uA) | signoff run, `dc` |
+| DC error at 0.02 and 0.05 FS, three release phases, every corner (project) | 2 %FS | missed, 4.94 %FS (ss_cold, 0.05 FS, 50 uA); at 0.05 FS 0.46 (tt), 0.37 (ff_hot); pending | signoff run, `dc` |
+| Step from 0.9 to 0.05 FS, error after 32 clocks (project) | 2 %FS | 1.35 %FS (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
+| Step from 0.05 to 0.9 FS, error after 32 clocks (project) | 2 %FS | 0.334 %FS (ff_hot, 50 uA) | signoff run, `step` |
 | V1 from the release, 0.02 and 0.05 FS, lowest (project) | 0.60 V min | 0.943 V (ss_cold) | signoff run, `dc` |
-| V2 from the release, 0.02 and 0.05 FS, highest (project) | 2.49 V max | missed, 3.03 V (ss_cold), 2.70 (ff_hot); pending | signoff run, `dc` |
+| V2 from the release, 0.02 and 0.05 FS, highest (project) | 2.49 V max | missed, 3.03 V (ss_cold), 2.69 (ff_hot); pending | signoff run, `dc` |
 | V1 highest and V2 lowest from the release, 0.95 FS (project) | 2.20 V max, 0.49 V min | 1.62 V, 0.896 V (ff_hot) | signoff run, `dc` |
-| V1 lowest and V2 highest after the step down (project) | 0.60 V min, 2.49 V max | 0.909 V, 1.96 V (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
-| V1 highest and V2 lowest after the step up (project) | 2.20 V max, 0.49 V min | 1.74 V, 0.828 V (tt, 50 uA) | signoff run, `step` |
+| V1 lowest and V2 highest after the step down (project) | 0.60 V min, 2.49 V max | 0.909 V, 2.00 V (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
+| V1 highest and V2 lowest after the step up (project) | 2.20 V max, 0.49 V min | 1.79 V (ff_hot, 50 uA); V2 missed, 0.472 V (ff_hot, 50 uA), pending | signoff run, `step` |
 | Start-up at zero input from the wrong state | 2 %FS | 0.0322 %FS (ff_hot, 5 uA) | signoff run, `dc` at level 0 |
 | VDDA current, typical | 0.3 mA | 0.223 mA (tt, 5 uA) | signoff run, `dc` |
 | Wake-up time (project) | 10 us | 4.64 us (ss_cold) | signoff run, `wakeup` |
@@ -76,8 +76,10 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 | SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 74.0 dB (ff_hot); 74.7 (tt), 75.2 (ss_cold) | signoff run, `model` |
 | SNDR, model, 50 uA range | 72 dB | 75.3 dB (ff_hot); 76.1 (tt), 76.3 (ss_cold) | signoff run, `model` |
 | SNDR, model (stretch) | 80 dB | missed, 74.0 dB (ff_hot) | signoff run, `model` |
-| Model against transistors, weighted mean at 0.05 to 0.9 FS, both ranges | 1 %FS | 0.663 %FS (tt, 0.1 FS, 5 uA) | signoff run, `agreement` |
+| Model against transistors, weighted mean at 0.05 to 0.9 FS, both ranges | 1 %FS | 0.473 %FS (tt, 0.05 FS, 50 uA) | signoff run, `agreement` |
 | Decimator testbench failures, unknown bits after reset | 0, 0 | 0, 0 | signoff run, `decimator` |
+| Range ratio error with no mismatch, worst of 0.25, 0.37 and 1.0 FS (project) | +-0.5 % | 0.037 % (ff_hot) | signoff run, `mirrors` |
+| C1, from the first integrator's transimpedance at 1 kHz (project) | 10 to 16.5 pF | 11.06 pF (ff_hot), 12.51 (tt), 14.04 (ss_cold) | signoff run, `ota1` |
 | Decimator flow: violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | 0, 0 ns, 0 ns | 0, 189.9 ns, 0.26 ns | signoff run, `flow` |
 
 The rows marked "project" are the project's own, held in signoff/urbsigma.toml
@@ -189,31 +191,36 @@ run from its deck to its last file, with the machine full):
 
 | Bench | Runs | Sum of run times | Longest run |
 |---|---|---|---|
-| `dc` | 66 (22 a corner) | 7051 s | 157 s |
-| `model` | 3, and 3 under the short C1 | 2870 s, and about 2600 s under the fault | 960 s |
-| `agreement` | 1 (12 dc runs, 7 block decks, 12 model runs, one after another) | 1758 s | 1758 s (dc runs 20 minutes, decks 9 minutes) |
-| `step` | 6 | 1561 s | 279 s |
-| `mirrors` | 93, and 90 under the wrong range switch | 515 s, and 518 s under the fault | 12 s |
-| `flow` | 1 | 280 s | 280 s |
-| `wakeup`, `loops`, `tone`, `ota1`, `ota2`, `decimator` | 16 | 371 s | 63 s (`decimator`) |
+| `dc` | 66 (22 a corner) | 6073 s | 115 s |
+| `model` | 3 | 1896 s | 645 s |
+| `agreement` | 1 (12 dc runs, 7 block decks, 12 model runs, one after another) | 1725 s | 1725 s |
+| `step` | 6 | 1462 s | 263 s |
+| `mirrors` | 93 | 504 s | 9 s |
+| `flow` | 1 | 302 s | 302 s |
+| `wakeup`, `loops`, `tone`, `ota1`, `ota2`, `decimator` | 16 | 368 s | 58 s (`decimator`) |
+| planted faults: `decimator` (short integrator), `mirrors` (wrong range switch), `ota1` (short C1) | 7 | 89 s | 59 s |
 
-The longest pole of the rows is the `agreement` command, whose transistor runs
-and block decks go one after another. The planted faults start after the rows,
-and signoff runs a fault's corners two at a time, so the `model` command under the
-short C1 takes two rounds of about 14 minutes (its seven decks, then four tone
-runs of 133 120 clocks in Icarus at about two minutes each). `make crossings` takes the swing 5 to 7 minutes and the dc cases 4 to
-9 minutes a crossing, and `make datasheet` took 7 min 51 s.
+The rows take 12 330 CPU-seconds. signoff starts the `agreement` command 144 s
+into the rows, and its transistor runs and block decks go one after another on
+one core for 1725 s (each dc run about 100 s with the machine full, against 75 s
+alone), so it is the longest pole, and its time-outs are doubled in the
+configuration (`patience = 2`). The model's tone runs take about a second each in
+Verilator, so the `model` command is its seven block decks (the `dacq` deck about
+five minutes of them). The two circuit faults fail rows on benches of a few
+seconds: the short C1 reads on c1_capacitance from the `ota1` bench and the wrong
+range switch on range_ratio_nominal from the nominal `mirrors` run. `make crossings`
+takes the swing 5 to 7 minutes and the dc cases 4 to 9 minutes a crossing, and
+`make datasheet` took 7 min 51 s (both before the dc deck took KLU).
 
-The whole CI run (`.ci/run` with CI=true on a clean clone of commit b2605ba with
-an empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
-configurations) took 64 min 15 s of wall time, against an aim of 30 minutes, and
-ended SIGNOFF OPEN on signoff/urbsigma.toml (dc_error_low and room_v2_high open, both pending, and the three faults caught) and SIGNOFF PASS on signoff/unit_array.toml. The modulator's rows took 2056 s and its planted faults 1780 s.
-Two step runs (one core each, at low priority) shared the machine for its first
-seven minutes. Before the changes of this run (the S1 window bisected in the
-mirrors bench, the commands' decks one after another, the model's table search)
-the run of 19518f3 took 90 min 3 s, with the rows at 2716 s and the faults at
-2673 s, and earlier runs took 50 to 68 minutes. The aim is still missed, and the
-miss stands in `signoff/pending` (ci-time).
+The whole CI run (`.ci/run` with CI=true on a clean clone of commit ca97b2b with
+an empty HOME, alone on the machine: the Tcl tests, the centroid check, then
+`signoff run` on both configurations) took 33 min 39 s of wall time, against an
+aim of 30 minutes, and ended SIGNOFF OPEN on signoff/urbsigma.toml (dc_error_low,
+room_v2_high and step_room_v2_low open, all pending, and the three faults caught)
+and SIGNOFF PASS on signoff/unit_array.toml. The modulator's rows took 1936 s and
+its planted faults 60 s. The run of b2605ba took 64 min 15 s and that of 19518f3
+90 min 3 s. The aim is still missed, and the miss stands in `signoff/pending`
+(ci-time).
 
 ## Tools
 
@@ -221,7 +228,7 @@ The sign-off command `signoff` is a tool the project needs. It is installed on t
 build machines and is not part of this repository. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on the pending list, `signoff/pending`, which CI prints. ngspice, Magic, Icarus
-Verilog, Yosys, OpenROAD with the flow scripts in $FLOW_HOME, tclsh and make are
+Verilog, Verilator (the model's runs), Yosys, OpenROAD with the flow scripts in $FLOW_HOME, tclsh and make are
 the other tools used. KLayout's Python module draws the layout picture, and
 gnuplot (Debian's gnuplot-nox) the datasheet plots.
 
