@@ -108,13 +108,15 @@ Steps
 -----
 
 The step bench drops the input from 0.9 to 0.05 FS in 100 ns and raises it again
-97 clocks later. 32 clocks after each step the 64-clock mean is within 1.73 %FS
-(step down, ss_cold, 5 uA range) and 1.52 %FS (step up, ss_cold, 50 uA range) at
-every corner, and V1 and V2 stay inside their swings. How far V1 and V2 travel
-after the step down depends on how many 1s are still in flight when the input
-falls: with a loop delay 0.3 ns longer the same step at ff_hot in the 50 uA range
-took V2 to 2.75 V and read 1.89 %FS. A step at several phases of the pattern is
-an open item. The figure shows the loop nodes at ss_cold in the 50 uA range
+97 clocks later. 32 clocks after each step the 64-clock mean is within 1.35 %FS
+(step down, ss_cold, 5 uA range) and 0.33 %FS (step up, ff_hot, 50 uA range) at
+every corner. How far V1 and V2 travel after a step depends on where in the
+loop's pattern the step falls: with a loop delay 0.3 ns longer the step down at
+ff_hot in the 50 uA range took V2 to 2.75 V and read 1.89 %FS, and the step up
+there takes V2 to 0.47 V, under its 0.49 V bound, because for three clocks after
+the step the input charges C1 with no DAC1 pulse against it and the 0.5 uA left
+at 0.9 FS brings V1 back only slowly (open items). A step at several phases of
+the pattern is an open item. The figure shows the loop nodes at ss_cold in the 50 uA range
 (``make waves``, made before the loop delay moved to its gate capacitor).
 
 .. image:: step_ss_cold.png
@@ -127,8 +129,8 @@ window, so V1 rests after two DAC pulses and V2 climbs to its rail (open item):
 Performance
 -----------
 
-Every row below was judged in the CI run of 2026-12-26 (``signoff run
-signoff/urbsigma.toml`` on a clean clone of commit b2605ba) at tt, ss_cold and
+Every row below was judged in the CI run of 2026-12-27 (``signoff run
+signoff/urbsigma.toml`` on a clean clone of commit ca97b2b) at tt, ss_cold and
 ff_hot, and the worst value is given. "Transistors" means the whole modulator or
 the named block with the drawn unit array extracted (capacitance only) and the
 other blocks as schematics. Rows marked "project" are the project's own, beside
@@ -144,23 +146,23 @@ the specification's.
      - Source
    * - DC error at 0.37 FS, typical, both ranges
      - 1 %FS
-     - 0.065 %FS
-     - tt, 50 uA
+     - 0.090 %FS
+     - tt, 5 uA
      - transistors
    * - DC error at 0.37 FS, every corner, both ranges
      - 2 %FS
-     - 0.116 %FS
-     - ff_hot, 50 uA
+     - 0.735 %FS
+     - ss_cold, 50 uA
      - transistors
    * - DC error at 0.25 and 0.75 FS (project)
      - 2 %FS
-     - 0.242 %FS
+     - 0.148 %FS
      - ff_hot, 0.75 FS, 5 uA
      - transistors
    * - DC error at 0.95 FS (project)
      - 2 %FS
-     - 0.142 %FS
-     - tt, 50 uA
+     - 0.256 %FS
+     - ss_cold, 50 uA
      - transistors
    * - DC error at 0.02 and 0.05 FS, three release phases (project)
      - 2 %FS
@@ -169,7 +171,7 @@ the specification's.
      - transistors
    * - Step from 0.9 to 0.05 FS and back, error 32 clocks after the step (project)
      - 2 %FS
-     - 1.73 %FS, at one phase of the loop's pattern
+     - 1.35 %FS, at one phase of the loop's pattern
      - ss_cold, step down, 5 uA
      - transistors
    * - V1 and V2 within their swings less 50 mV from the release, 0.02 to 0.95 FS (project)
@@ -179,8 +181,8 @@ the specification's.
      - transistors
    * - V1 and V2 within their swings less 50 mV after the steps (project)
      - 0.60 to 2.20 V, 0.49 to 2.49 V
-     - V2 1.96 V, at one phase of the loop's pattern
-     - ss_cold, step down, 5 uA
+     - V2 0.472 V after the step up, missed
+     - ff_hot, 50 uA
      - transistors
    * - Start-up at zero input from the wrong state
      - 2 %FS
@@ -247,6 +249,16 @@ the specification's.
      - 1.52 %
      - ss_cold
      - transistors, mismatch
+   * - Range ratio error with no mismatch (project)
+     - +-0.5 %
+     - 0.037 %
+     - ff_hot
+     - transistors
+   * - C1, from the first integrator's transimpedance at 1 kHz (project)
+     - 10 to 16.5 pF
+     - 11.06 pF
+     - ff_hot
+     - transistors
    * - Range mirror HD2, 2 kHz at -6 dBFS, 0.1 and 10 pF (project)
      - -80 dBc
      - -85.3 dBc
@@ -274,8 +286,8 @@ the specification's.
      - model
    * - Model against transistors, 6 levels x 2 ranges
      - 1 %FS
-     - 0.663 %FS
-     - tt, 0.1 FS, 5 uA
+     - 0.473 %FS
+     - tt, 0.05 FS, 50 uA
      - model and transistors
    * - Gain drift, -40 to 125 C (stretch)
      - 0.3 %
@@ -308,14 +320,14 @@ the specification's.
      - ff_n40C_1v95
      - OpenROAD flow, OpenSTA
 
-SNDR of the model at each corner (worse of 0.1 and 10 pF at IIN):
+SNDR of the model at each corner (worse of 0.1 and 10 pF at IIN, the same CI run):
 
 ==========  ===========  ===========
 Corner      5 uA range   50 uA range
 ==========  ===========  ===========
-tt          74.6 dB      76.4 dB
-ss_cold     75.1 dB      76.1 dB
-ff_hot      74.0 dB      75.6 dB
+tt          74.7 dB      76.1 dB
+ss_cold     75.2 dB      76.3 dB
+ff_hot      74.0 dB      75.3 dB
 ==========  ===========  ===========
 
 The in-band noise of the mirror and the DAC at S1 is 151 to 153 pA at midscale in
