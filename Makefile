@@ -2,7 +2,7 @@ CONFIG := signoff/urbsigma.toml
 CORNERS := tt ss_cold ff_hot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit layout centroid picture signoff flow decimator edges noise overload loops mirrors dacq tone wakeup step swing crossings transfer plots-tools datasheet waves clean
+.PHONY: all sim test unit layout centroid picture signoff flow decimator edges noise overload loops mirrors dacq tone wakeup step swing crossings looptone transfer plots-tools datasheet waves clean
 
 all: test
 
@@ -53,6 +53,21 @@ flow:
 # Records outside CI
 edges noise mirrors loops dacq tone wakeup step swing: $(BUILT)
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --samples 0 || exit 1; done
+
+# Whole-loop tone record on transistors (bench/looptone.spice: the specification's tone, 200
+# settling and 4096 recorded clocks, noise-free, reltol 1e-4), both ranges at tt, ss_cold and
+# ff_hot, each run on one signoff worker with one ngspice thread; then the model at the same
+# corners, whose record_* figures are the same record with its noise off.
+LOOPTONE := build/looptone
+looptone: $(BUILT)
+	rm -rf $(LOOPTONE)
+	mkdir -p $(LOOPTONE)
+	signoff sim $(CONFIG) looptone --corner tt,ss_cold,ff_hot --at range=0,1 --samples 0 \
+		--out $(LOOPTONE)/transistors > $(LOOPTONE)/transistors.txt 2>&1
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(LOOPTONE)/model \
+		> $(LOOPTONE)/model.txt 2>&1
+	grep -h '^looptone ' $(LOOPTONE)/transistors.txt
+	grep -h '^model ' $(LOOPTONE)/model.txt | grep -o '^model [a-z_]*\|record_[a-z0-9_]* *= *[-0-9.e+]*'
 
 # Shortest bench of each block at the crossings of process, supply, temperature and passives.
 # signoff sim exits non-zero when a row misses, and a miss is part of the record, so the sweep

@@ -1134,3 +1134,34 @@ Room after the step up
    earlier runs at other phases of the pattern, as the step down did
    (step-room-phase). It stands in signoff/pending; a step near full scale has
    little current to recover with, which a step at several phases will show.
+
+Whole-loop tone record
+----------------------
+
+``make looptone`` runs the whole loop on transistors (bench/looptone.spice: the dc
+bench's top level and start, 1 pF at IIN, VCM through 100 Ohm) fed the
+specification's tone at -6 dBFS about midscale from the first clock, at reltol
+1e-4 with KLU and the 2 ns step limit, for 200 settling and 4096 recorded clocks,
+both ranges at tt, ss_cold and ff_hot, one signoff worker and one ngspice thread
+a run. tools/looptone.tcl reads BS 1 ns after each falling CLK edge of the record
+and takes the SNDR, HD2 and HD3 through tools/sndr.tcl. A record of 4096 clocks
+puts 2 kHz near bin 4, inside the 4-bin lobe of the Blackman-Harris window that
+the model's long records use, so these records take the DFT-even Hann window,
+whose lobe is one bin either side of a tone on its bin, and the tone sits on bin
+4 (1953.125 Hz). HD2 and HD3 are the power in the lobe of the second and third
+harmonic against the tone's (a synthetic record with harmonics at -60 and -70 dBc
+reads them to 1e-6 dB in the tests). Every ``model`` run now also prints the same
+record with its noise off (record_low_* and record_high_*, 1 pF at IIN): at tt
+(``signoff sim model --corner tt``) 84.0 dB in the 5 uA range (HD2 -86.6, HD3
+-93.0 dBc) and 82.4 dB in the 50 uA range (-92.3, -86.3 dBc), while the SNDR rows
+read as before (74.73 and 76.08 dB). The transistor record itself has not been
+run yet: a 60 us dc run at reltol 1e-4 took 101 to 170 s here, so each record
+takes one to two hours. The plumbing was tried on a short copy (reltol 1e-3, 10
+settling and 2048 recorded clocks, the tone on bin 4 of 2048 at 3906.25 Hz, tt,
+50 uA range; 27 minutes): the bits came through, and read 43.1 dB with HD2 -44.5
+and HD3 -44.5 dBc over a floor flat at about -53 dBFS a bin from DC to 16 kHz,
+while the model on the same short record reads 85.3 dB (bins 8 to 32 at -72 dBFS
+against the transistors' -53). The 128-clock counts of ones of the two streams
+agree within one, so the transistors' extra in-band power is not a drift of the
+level. That figure is not believed until the record at reltol 1e-4 with its 200
+settling clocks is run.

@@ -227,3 +227,9 @@ blocks as schematics.
      - A schedule in the README with each bench's runs, CPU time and the longest pole
      - README, Run times
      - Done: the table comes from the run folders of the CI run of ca97b2b; the longest pole is the ``agreement`` command (1725 s from 144 s into the rows)
+   * - W11
+     - The whole loop on transistors has no SNDR margin at ff_hot (74.5 and 72.9 dB noise-free on b632f29, HD2 -77.3 and -75.5, HD3 -77.0 and -78.0 dBc), and the model on the same record reads 77.9 to 80.3 dB
+     - serious
+     - HD2 and HD3 of the whole loop at or under -80 dBc noise-free at every corner; the transistor record beside the model's, within 2 dB of SNDR and 3 dB of each harmonic
+     - ``make looptone`` (transistor record at every corner and both ranges, and the model on the same record with its noise off)
+     - Open: the make target and the model's record_* figures are built (tt: 84.0 and 82.4 dB on the model); the transistor record has not been run on the present netlists, and the mechanism at ff_hot is not found yet

@@ -51,6 +51,35 @@ test sndr_real_fft_length_twelve {catch {sndr_library eval {real_fft {1 2 3 4 5 
 # WINDOW
 test sndr_window_four {sndr_rounded [sndr_library eval {window 4}]} {6e-5 0.21747 1.0 0.21747}
 
+test sndr_window_hann_four {sndr_rounded [sndr_library eval {window 4 hann}]} {0.0 0.5 1.0 0.5}
+test sndr_window_unknown {catch {sndr_library eval {window 4 nokind}}} 1
+
+# HARMONICS ON A SHORT RECORD
+# A tone of amplitude 0.25 at bin 4 of 4096 with its second harmonic at -60 dBc and its third
+# at -70 dBc: the Hann window keeps each to its bin and one either side, so each harmonic
+# reads exactly, and the SNDR is that of the two together.
+proc sndr_harmonic_stream {} {
+    set values {}
+    for {set i 0} {$i < 4096} {incr i} {
+        set phase [expr {2.0 * acos(-1) * 4 * $i / 4096}]
+        lappend values [expr {0.5 + 0.25 * sin($phase) + 0.25e-3 * sin(2 * $phase + 0.3)
+            + 0.25 * pow(10, -3.5) * sin(3 * $phase + 1.1)}]
+    }
+    return [dict create count 4096 values $values rate 2e6 tone 1953.125 band 7812.5]
+}
+test sndr_hann_harmonics {
+    set analysis [sndr_library eval [list analyse [sndr_harmonic_stream] 256 hann]]
+    list [sndr_near [dict get $analysis hd2_dbc] -60 1e-6] \
+        [sndr_near [dict get $analysis hd3_dbc] -70 1e-6] \
+        [sndr_near [dict get $analysis sndr_db] [expr {-10 * log10(1e-6 + 1e-7)}] 1e-6]
+} {near near near}
+test sndr_short_record_refused_by_blackman_harris {
+    catch {sndr_library eval [list analyse [sndr_harmonic_stream] 256]}
+} 1
+test sndr_unknown_window_kind {
+    catch {sndr_library eval [list analyse [sndr_harmonic_stream] 256 nokind]}
+} 1
+
 # KNOWN SNDR
 # A sine of amplitude 0.25 at bin 101 of 2048, and pseudo-noise made of tones 9
 # bins apart with pseudo-random amplitudes and phases up to bin 1020. No two

@@ -17,6 +17,9 @@ set model_settings {
     settle      2048
     capacitances {0.1p 10p}
     bench_capacitance 1p
+    record_settle 200
+    record_count 4096
+    record_bin   4
 }
 
 # BLOCK DECKS
@@ -591,11 +594,14 @@ proc tone_frequency {} {
     return [expr {[dict get $model_settings tone_bin] * $rate / [dict get $model_settings count]}]
 }
 
-proc write_stream {path bits} {
+proc write_stream {path bits {tone {}}} {
     global model_settings
+    if {$tone eq {}} {
+        set tone [tone_frequency]
+    }
     set lines [list "# written by tools/model.tcl from the model's bitstream" \
         [format "rate %.10g" [expr {1.0 / [dict get $model_settings period]}]] \
-        [format "tone %.10f" [tone_frequency]] \
+        [format "tone %.10f" $tone] \
         "band [dict get $model_settings band]" "count [llength $bits]"]
     for {set k 0} {$k < [llength $bits]} {incr k 64} {
         lappend lines "bits [join [lrange $bits $k [expr {$k + 63}]] {}]"
@@ -631,6 +637,25 @@ proc model_main {} {
         }
     }
 
+    # THE TRANSISTOR RECORD
+    # The whole-loop tone record of bench/looptone.spice (make looptone): 200 clocks to settle,
+    # 4096 recorded, the tone on bin 4 (1953.125 Hz), 1 pF at IIN, and the model's noise off,
+    # since devices make no noise in a transient.
+    set quiet $parameters
+    foreach key {noise_low noise_high noise_ota1 noise_ota2} {
+        dict set quiet $key 0.0
+    }
+    set record_hz [expr {[dict get $model_settings record_bin] /
+        ([dict get $model_settings record_count] * [dict get $model_settings period])}]
+    write_parameters [file join $directory params_record.txt] $quiet \
+        [dict get $model_settings bench_capacitance] $seed
+    foreach range {0 1} {
+        run_model $directory record_$range params_record.txt record_$range.bits [concat \
+            [timing_arguments] +range=$range +skip=[dict get $model_settings record_settle] \
+            +count=[dict get $model_settings record_count] +tone_hz=[format %.10f $record_hz] \
+            +amplitude=0.25 +mean=0.5]
+    }
+
     foreach {range name} {0 low 1 high} {
         set worst {}
         foreach capacitance [dict get $model_settings capacitances] {
@@ -646,6 +671,17 @@ proc model_main {} {
             }
         }
         lappend lines [figure_line sndr_${name}_db $worst]
+        set bits [model_bits [file join $directory record_$range.log] \
+            [file join $directory record_$range.bits]]
+        set stream [file join $directory record_$range.stream]
+        write_stream $stream $bits $record_hz
+        set analysis [stream_sndr $stream [file join $directory record_spectrum_$range.txt] hann]
+        foreach key {sndr_db hd2_dbc hd3_dbc} {
+            if {![dict exists $analysis $key]} {
+                error "$stream: no figure for $key"
+            }
+            lappend lines [figure_line record_${name}_$key [dict get $analysis $key]]
+        }
     }
     puts [join $lines \n]
 }

@@ -197,9 +197,15 @@ proc real_fft {values last} {
 }
 
 # Blackman-Harris, 4 terms, DFT-even, so that a coherent tone falls to exact
-# zeros 4 bins either side of its own bin.
-proc window {count} {
-    lassign {0.35875 0.48829 0.14128 0.01168} a0 a1 a2 a3
+# zeros 4 bins either side of its own bin. KIND hann gives the DFT-even Hann
+# window, whose zeros lie 2 bins either side, for records too short to keep a
+# 2 kHz tone 4 bins clear of DC.
+proc window {count {kind blackman_harris}} {
+    switch -- $kind {
+        blackman_harris {lassign {0.35875 0.48829 0.14128 0.01168} a0 a1 a2 a3}
+        hann {lassign {0.5 0.5 0.0 0.0} a0 a1 a2 a3}
+        default {error "unknown window '$kind'"}
+    }
     set weights {}
     for {set n 0} {$n < $count} {incr n} {
         set angle [expr {2.0 * acos(-1) * $n / $count}]
@@ -212,8 +218,14 @@ proc window {count} {
 
 # Returns a dict with the bins of the tone and the band edge, the SNDR, the
 # tone level and the level of every bin from 0 to last in dBFS.
-proc analyse {stream {last 0}} {
-    set lobe 4                  ;# main-lobe half width of the window, bins
+# The tone, its harmonics and DC each take the window's main lobe: 4 bins
+# either side with Blackman-Harris, 1 with Hann (KIND as for window).
+proc analyse {stream {last 0} {kind blackman_harris}} {
+    set lobes {blackman_harris 4 hann 1}
+    if {![dict exists $lobes $kind]} {
+        error "unknown window '$kind'"
+    }
+    set lobe [dict get $lobes $kind]   ;# main-lobe half width, bins
     dict with stream {}
     if {![is_power_of_two $count]} {
         error "count $count is not a power of two"
@@ -243,7 +255,7 @@ proc analyse {stream {last 0}} {
 
     # WINDOWED TRANSFORM
     set mean [expr {[tcl::mathop::+ 0.0 {*}$values] / $count}]
-    set weights [window $count]
+    set weights [window $count $kind]
     set windowed [lmap value $values weight $weights {expr {($value - $mean) * $weight}}]
     lassign [real_fft $windowed $last] re im
     set powers [lmap r $re i $im {expr {$r * $r + $i * $i}}]
@@ -285,10 +297,27 @@ proc analyse {stream {last 0}} {
     foreach power $powers {
         lappend levels [expr {$power > 0 ? 10.0 * log10($power / $peak_scale) : -300.0}]
     }
-    return [dict create tone_bin $tone_bin band_bin $band_bin \
+    # HARMONICS
+    # The second and third harmonic, each over the same lobe about its bin, against the
+    # signal. A harmonic whose lobe passes the transform's last bin gets no figure.
+    set harmonics {}
+    foreach order {2 3} {
+        set centre [expr {$order * $tone_bin}]
+        if {$centre + $lobe >= [llength $powers]} {
+            continue
+        }
+        set power 0.0
+        for {set k [expr {$centre - $lobe}]} {$k <= $centre + $lobe} {incr k} {
+            set power [expr {$power + [lindex $powers $k]}]
+        }
+        dict set harmonics hd${order}_dbc \
+            [expr {$power > 0 ? 10.0 * log10($power / $signal) : -300.0}]
+    }
+
+    return [dict merge $harmonics [dict create tone_bin $tone_bin band_bin $band_bin \
         sndr_db [expr {10.0 * log10($signal / $noise)}] \
         signal_dbfs [expr {10.0 * log10($signal / $lobe_scale)}] \
-        bin_hz [expr {double($rate) / $count}] levels $levels]
+        bin_hz [expr {double($rate) / $count}] levels $levels]]
 }
 
 proc write_spectrum {path analysis source} {
@@ -307,10 +336,10 @@ proc write_spectrum {path analysis source} {
 
 # The spectrum file runs to 16 times the band edge (125 kHz for the model),
 # so that a plot to 100 kHz shows the rise of the shaped noise.
-proc stream_sndr {path {spectrum_path {}}} {
+proc stream_sndr {path {spectrum_path {}} {kind blackman_harris}} {
     set stream [read_stream $path]
     set last [expr {int(16 * [dict get $stream band] * [dict get $stream count] / [dict get $stream rate])}]
-    if {[catch {analyse $stream $last} analysis]} {
+    if {[catch {analyse $stream $last $kind} analysis]} {
         error "$path: $analysis"
     }
     if {$spectrum_path ne {}} {

@@ -1,0 +1,127 @@
+source [file join [file dirname [file normalize [info script]]] sndr.tcl]
+
+# WHOLE-LOOP TONE RECORD
+# Reads what bench/looptone.spice leaves in its run folder: looptone.txt (first clock, period,
+# settling clocks, recorded clocks, tone, VDDD) and looptone_bs.txt (time and BS, as ngspice's
+# wrdata writes them). BS is read 1 ns after each falling CLK edge of the record, as the dc
+# bench reads it, and the bits go through sndr.tcl with the Hann window.
+
+set looptone_band 7812.5
+
+proc read_record {path} {
+    set keys [dict create]
+    foreach record [read_key_values $path] {
+        lassign $record line key values
+        if {$key ni {first period settle count tone vddd}} {
+            error "$path:$line: unknown key '$key'"
+        }
+        take_scalar keys $key $values "$path:$line"
+    }
+    set result [dict create]
+    foreach key {first period settle count tone vddd} {
+        if {![dict exists $keys $key]} {
+            error "$path: key $key is missing"
+        }
+        dict set result $key [parse_number [dict get $keys $key] "$path: $key"]
+    }
+    return $result
+}
+
+# Time and value pairs, rising in time.
+proc read_trace {path} {
+    set times {}
+    set values {}
+    set line 0
+    set last -1.0
+    foreach text [read_lines $path] {
+        incr line
+        set fields [regexp -all -inline {\S+} $text]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "$path:$line: expected time and value"
+        }
+        set time [parse_number [lindex $fields 0] "$path:$line: time"]
+        if {$time < $last} {
+            error "$path:$line: time runs backwards"
+        }
+        set last $time
+        lappend times $time
+        lappend values [parse_number [lindex $fields 1] "$path:$line: value"]
+    }
+    if {[llength $times] < 2} {
+        error "$path: fewer than two points"
+    }
+    return [list $times $values]
+}
+
+# Bits of the record, each read by linear interpolation between the trace's points.
+proc record_bits {record times values} {
+    dict with record {}
+    set bits {}
+    set index 0
+    set points [llength $times]
+    for {set k 0} {$k < $count} {incr k} {
+        set at [expr {$first + ($settle + $k + 0.5) * $period + 1e-9}]
+        while {$index < $points - 2 && [lindex $times [expr {$index + 1}]] < $at} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        if {$at < $t0 || $at > $t1} {
+            error "bit $k at [format %.9g $at] s lies outside the trace"
+        }
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        set volts [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0) : $v1}]
+        if {[catch {logic_level $volts $vddd} level]} {
+            error "bit $k: $level"
+        }
+        lappend bits $level
+    }
+    return $bits
+}
+
+proc write_record_stream {path record bits} {
+    global looptone_band
+    set lines [list "# written by tools/looptone.tcl from the BS trace of bench/looptone.spice" \
+        [format "rate %.10g" [expr {1.0 / [dict get $record period]}]] \
+        [format "tone %.10f" [dict get $record tone]] \
+        "band $looptone_band" "count [llength $bits]"]
+    for {set k 0} {$k < [llength $bits]} {incr k 64} {
+        lappend lines "bits [join [lrange $bits $k [expr {$k + 63}]] {}]"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc main {arguments} {
+    if {[llength $arguments] > 1} {
+        error "usage: looptone.tcl ?RUN_FOLDER?"
+    }
+    set folder [expr {[llength $arguments] ? [lindex $arguments 0] : [file dirname [input_path {} 0 looptone.txt]]}]
+    set record [read_record [file join $folder looptone.txt]]
+    lassign [read_trace [file join $folder looptone_bs.txt]] times values
+    set bits [record_bits $record $times $values]
+    set stream [file join $folder looptone.stream]
+    write_record_stream $stream $record $bits
+    set analysis [stream_sndr $stream [file join $folder looptone_spectrum.txt] hann]
+    foreach key {hd2_dbc hd3_dbc} {
+        if {![dict exists $analysis $key]} {
+            error "$stream: no figure for $key"
+        }
+    }
+    puts [figure_line sndr_db [dict get $analysis sndr_db]]
+    puts [figure_line hd2_dbc [dict get $analysis hd2_dbc]]
+    puts [figure_line hd3_dbc [dict get $analysis hd3_dbc]]
+    puts [figure_line signal_dbfs [dict get $analysis signal_dbfs]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $::argv} message]} {
+        puts stderr "looptone: $message"
+        exit 1
+    }
+}
