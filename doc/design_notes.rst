@@ -1151,10 +1151,17 @@ whose lobe is one bin either side of a tone on its bin, and the tone sits on bin
 4 (1953.125 Hz). HD2 and HD3 are the power in the lobe of the second and third
 harmonic against the tone's (a synthetic record with harmonics at -60 and -70 dBc
 reads them to 1e-6 dB in the tests). Every ``model`` run now also prints the same
-record with its noise off (record_low_* and record_high_*, 1 pF at IIN): at tt
-(``signoff sim model --corner tt``) 84.0 dB in the 5 uA range (HD2 -86.6, HD3
--93.0 dBc) and 82.4 dB in the 50 uA range (-92.3, -86.3 dBc), while the SNDR rows
-read as before (74.73 and 76.08 dB). The transistor record itself has not been
+record with its noise off (record_low_* and record_high_*, 1 pF at IIN), while
+the SNDR rows read as before. The CI run of b53c75a gave:
+
+=========  ==========================  ==========================
+Corner     5 uA: SNDR, HD2, HD3        50 uA: SNDR, HD2, HD3
+=========  ==========================  ==========================
+tt         84.0 dB, -86.6, -93.0 dBc   82.4 dB, -92.3, -86.3 dBc
+ss_cold    81.9 dB, -87.2, -87.5 dBc   83.1 dB, -94.2, -87.7 dBc
+ff_hot     79.5 dB, -82.3, -86.1 dBc   80.2 dB, -86.0, -89.1 dBc
+=========  ==========================  ==========================
+ The transistor record itself has not been
 run yet: a 60 us dc run at reltol 1e-4 took 101 to 170 s here, so each record
 takes one to two hours. The plumbing was tried on a short copy (reltol 1e-3, 10
 settling and 2048 recorded clocks, the tone on bin 4 of 2048 at 3906.25 Hz, tt,

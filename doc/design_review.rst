@@ -232,4 +232,4 @@ blocks as schematics.
      - serious
      - HD2 and HD3 of the whole loop at or under -80 dBc noise-free at every corner; the transistor record beside the model's, within 2 dB of SNDR and 3 dB of each harmonic
      - ``make looptone`` (transistor record at every corner and both ranges, and the model on the same record with its noise off)
-     - Open: the make target and the model's record_* figures are built (tt: 84.0 and 82.4 dB on the model); the transistor record has not been run on the present netlists, and the mechanism at ff_hot is not found yet
+     - Open: the make target and the model's record_* figures are built (the model on the record, noise off, CI run of b53c75a: 79.5 and 80.2 dB at ff_hot, 81.9 to 84.0 dB elsewhere); the transistor record has not been run on the present netlists, and the mechanism at ff_hot is not found yet

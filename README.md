@@ -218,9 +218,12 @@ an empty HOME, alone on the machine: the Tcl tests, the centroid check, then
 aim of 30 minutes, and ended SIGNOFF OPEN on signoff/urbsigma.toml (dc_error_low,
 room_v2_high and step_room_v2_low open, all pending, and the three faults caught)
 and SIGNOFF PASS on signoff/unit_array.toml. The modulator's rows took 1936 s and
-its planted faults 60 s. The run of b2605ba took 64 min 15 s and that of 19518f3
-90 min 3 s. The aim is still missed, and the miss stands in `signoff/pending`
-(ci-time).
+its planted faults 60 s. The next clean-clone run, of b53c75a (the whole-loop
+record target added, no row changed), took 38 min 13 s alone on the machine with
+the same verdicts; its `agreement` command ran 1952 s and its dc runs 6763 s in
+all, so the same work varies by about a tenth from run to run. The run of b2605ba
+took 64 min 15 s and that of 19518f3 90 min 3 s. The aim is still missed, and the
+miss stands in `signoff/pending` (ci-time).
 
 ## Tools
 
