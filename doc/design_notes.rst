@@ -1161,8 +1161,8 @@ tt         84.0 dB, -86.6, -93.0 dBc   82.4 dB, -92.3, -86.3 dBc
 ss_cold    81.9 dB, -87.2, -87.5 dBc   83.1 dB, -94.2, -87.7 dBc
 ff_hot     79.5 dB, -82.3, -86.1 dBc   80.2 dB, -86.0, -89.1 dBc
 =========  ==========================  ==========================
- The transistor record itself has not been
-run yet: a 60 us dc run at reltol 1e-4 took 101 to 170 s here, so each record
+
+The transistor record itself has not been run yet: a 60 us dc run at reltol 1e-4 took 101 to 170 s here, so each record
 takes one to two hours. The plumbing was tried on a short copy (reltol 1e-3, 10
 settling and 2048 recorded clocks, the tone on bin 4 of 2048 at 3906.25 Hz, tt,
 50 uA range; 27 minutes): the bits came through, and read 43.1 dB with HD2 -44.5
