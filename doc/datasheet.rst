@@ -97,7 +97,8 @@ Transfer
 Each dc run holds a DC input, releases RSTN, waits 32 clocks and takes the
 64-clock triangular-weighted mean of BS. The error against IIN / (k IREF), with
 both currents measured at the pins, stays at 0.30 %FS or less from 0.05 to
-0.95 FS in both ranges at tt (``make transfer``). At 0.02 FS the loop's pattern
+0.95 FS in both ranges at tt (``make transfer``, run before the loop delay
+moved to its gate capacitor and before the dc deck took KLU, not run again). At 0.02 FS the loop's pattern
 repeats over some 100 clocks, longer than the window, and the decimator's 382-bit
 window is needed to read it. At ss_cold 0.05 FS in the 50 uA range still reads
 4.9 %FS low after 32 clocks, while the range mirror wakes (open item).

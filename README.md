@@ -139,8 +139,10 @@ resolve that level, and the decimator's 382-bit window is the one that reads it.
 At ss_cold the range mirror is still waking 32 clocks after the release at 0.05 FS
 in the 50 uA range (4.94 %FS, pending dc_error_low). The transfer sweep, the
 `make waves` plots and the datasheet plots were made before the loop delay moved
-to its gate capacitor (commit c08496f, tr 0.4 ns shorter at tt) and were not made
-again after it.
+to its gate capacitor (commit c08496f, tr 0.4 ns shorter at tt) and before the dc
+deck took the KLU solver (commit e64debc), and were not made again after either;
+with KLU a level's 64-clock figure can move by a bit of the window (design notes,
+"Solver of the dc bench").
 
 The model, its agreement with the transistors, the decimator and its flow are
 described in the design notes, and doc/datasheet.rst holds the datasheet with its
