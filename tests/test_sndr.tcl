@@ -54,6 +54,25 @@ test sndr_window_four {sndr_rounded [sndr_library eval {window 4}]} {6e-5 0.2174
 test sndr_window_hann_four {sndr_rounded [sndr_library eval {window 4 hann}]} {0.0 0.5 1.0 0.5}
 test sndr_window_unknown {catch {sndr_library eval {window 4 nokind}}} 1
 
+test sndr_analyse_unknown_window {
+    catch {sndr_library eval [list analyse [dict create count 4 values {0 1 0 1} rate 2e6 tone 500000 band 7812.5] 0 nokind]}
+} 1
+
+# STREAM WRITER
+# 70 bits take two bits lines (64 and 6), and the file reads back as it was written.
+test sndr_write_stream_round_trip {
+    close [file tempfile path]
+    set bits [lrepeat 35 1 0]
+    sndr_library eval [list write_stream $path tests 2e6 1953.125 7812.5 $bits]
+    set stream [sndr_library eval [list read_stream $path]]
+    set channel [open $path r]
+    set lines [llength [lsearch -all [split [read $channel] \n] {bits *}]]
+    close $channel
+    file delete $path
+    list [dict get $stream count] [expr {[dict get $stream rate] == 2e6}] [dict get $stream tone] $lines \
+        [expr {[dict get $stream values] eq $bits}]
+} {70 1 1953.125 2 1}
+
 # HARMONICS ON A SHORT RECORD
 # A tone of amplitude 0.25 at bin 4 of 4096 with its second harmonic at -60 dBc and its third
 # at -70 dBc: the Hann window keeps each to its bin and one either side, so each harmonic

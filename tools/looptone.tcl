@@ -83,21 +83,8 @@ proc record_bits {record times values} {
     return $bits
 }
 
-proc write_record_stream {path record bits} {
-    global looptone_band
-    set lines [list "# written by tools/looptone.tcl from the BS trace of bench/looptone.spice" \
-        [format "rate %.10g" [expr {1.0 / [dict get $record period]}]] \
-        [format "tone %.10f" [dict get $record tone]] \
-        "band $looptone_band" "count [llength $bits]"]
-    for {set k 0} {$k < [llength $bits]} {incr k 64} {
-        lappend lines "bits [join [lrange $bits $k [expr {$k + 63}]] {}]"
-    }
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
 proc main {arguments} {
+    global looptone_band
     if {[llength $arguments] > 1} {
         error "usage: looptone.tcl ?RUN_FOLDER?"
     }
@@ -106,7 +93,8 @@ proc main {arguments} {
     lassign [read_trace [file join $folder looptone_bs.txt]] times values
     set bits [record_bits $record $times $values]
     set stream [file join $folder looptone.stream]
-    write_record_stream $stream $record $bits
+    write_stream $stream "tools/looptone.tcl from the BS trace of bench/looptone.spice" \
+        [expr {1.0 / [dict get $record period]}] [dict get $record tone] $looptone_band $bits
     set analysis [stream_sndr $stream [file join $folder looptone_spectrum.txt] hann]
     foreach key {hd2_dbc hd3_dbc} {
         if {![dict exists $analysis $key]} {

@@ -594,19 +594,13 @@ proc tone_frequency {} {
     return [expr {[dict get $model_settings tone_bin] * $rate / [dict get $model_settings count]}]
 }
 
-proc write_stream {path bits {tone {}}} {
+proc write_model_stream {path bits {tone {}}} {
     global model_settings
     if {$tone eq {}} {
         set tone [tone_frequency]
     }
-    set lines [list "# written by tools/model.tcl from the model's bitstream" \
-        [format "rate %.10g" [expr {1.0 / [dict get $model_settings period]}]] \
-        [format "tone %.10f" $tone] \
-        "band [dict get $model_settings band]" "count [llength $bits]"]
-    for {set k 0} {$k < [llength $bits]} {incr k 64} {
-        lappend lines "bits [join [lrange $bits $k [expr {$k + 63}]] {}]"
-    }
-    write_file $path [join $lines \n]\n
+    write_stream $path "tools/model.tcl from the model's bitstream" \
+        [expr {1.0 / [dict get $model_settings period]}] $tone [dict get $model_settings band] $bits
 }
 
 proc timing_arguments {} {
@@ -661,7 +655,7 @@ proc model_main {} {
         foreach capacitance [dict get $model_settings capacitances] {
             set tag tone_${range}_$capacitance
             set bits [model_bits [file join $directory $tag.log] [file join $directory $tag.bits]]
-            write_stream [file join $directory $tag.stream] $bits
+            write_model_stream [file join $directory $tag.stream] $bits
             set analysis [stream_sndr [file join $directory $tag.stream] \
                 [file join $directory spectrum_${range}_$capacitance.txt]]
             set sndr [dict get $analysis sndr_db]
@@ -674,7 +668,7 @@ proc model_main {} {
         set bits [model_bits [file join $directory record_$range.log] \
             [file join $directory record_$range.bits]]
         set stream [file join $directory record_$range.stream]
-        write_stream $stream $bits $record_hz
+        write_model_stream $stream $bits $record_hz
         set analysis [stream_sndr $stream [file join $directory record_spectrum_$range.txt] hann]
         foreach key {sndr_db hd2_dbc hd3_dbc} {
             if {![dict exists $analysis $key]} {

@@ -95,6 +95,18 @@ proc read_stream {path} {
 
 # TRANSFORM
 
+# Writes a stream file of bits, 64 to a line, with SOURCE in its comment line.
+proc write_stream {path source rate tone band bits} {
+    set lines [list "# written by $source" [format "rate %.10g" $rate] [format "tone %.10f" $tone] \
+        "band $band" "count [llength $bits]"]
+    for {set k 0} {$k < [llength $bits]} {incr k 64} {
+        lappend lines "bits [join [lrange $bits $k [expr {$k + 63}]] {}]"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 proc is_power_of_two {count} {
     return [expr {$count >= 2 && ($count & ($count - 1)) == 0}]
 }
@@ -196,16 +208,25 @@ proc real_fft {values last} {
     return [list $re $im]
 }
 
-# Blackman-Harris, 4 terms, DFT-even, so that a coherent tone falls to exact
-# zeros 4 bins either side of its own bin. KIND hann gives the DFT-even Hann
-# window, whose zeros lie 2 bins either side, for records too short to keep a
-# 2 kHz tone 4 bins clear of DC.
-proc window {count {kind blackman_harris}} {
-    switch -- $kind {
-        blackman_harris {lassign {0.35875 0.48829 0.14128 0.01168} a0 a1 a2 a3}
-        hann {lassign {0.5 0.5 0.0 0.0} a0 a1 a2 a3}
-        default {error "unknown window '$kind'"}
+# Cosine terms and main-lobe half width (bins) of each window, DFT-even.
+# Blackman-Harris (4 terms) falls to exact zeros 4 bins either side of a
+# coherent tone. Hann falls to zeros 2 bins either side, for records too
+# short to keep a 2 kHz tone 4 bins clear of DC.
+set window_kinds {
+    blackman_harris {terms {0.35875 0.48829 0.14128 0.01168} lobe 4}
+    hann {terms {0.5 0.5 0.0 0.0} lobe 1}
+}
+
+proc window_kind {kind key} {
+    global window_kinds
+    if {![dict exists $window_kinds $kind]} {
+        error "unknown window '$kind'"
     }
+    return [dict get $window_kinds $kind $key]
+}
+
+proc window {count {kind blackman_harris}} {
+    lassign [window_kind $kind terms] a0 a1 a2 a3
     set weights {}
     for {set n 0} {$n < $count} {incr n} {
         set angle [expr {2.0 * acos(-1) * $n / $count}]
@@ -221,11 +242,7 @@ proc window {count {kind blackman_harris}} {
 # The tone, its harmonics and DC each take the window's main lobe: 4 bins
 # either side with Blackman-Harris, 1 with Hann (KIND as for window).
 proc analyse {stream {last 0} {kind blackman_harris}} {
-    set lobes {blackman_harris 4 hann 1}
-    if {![dict exists $lobes $kind]} {
-        error "unknown window '$kind'"
-    }
-    set lobe [dict get $lobes $kind]   ;# main-lobe half width, bins
+    set lobe [window_kind $kind lobe]
     dict with stream {}
     if {![is_power_of_two $count]} {
         error "count $count is not a power of two"
