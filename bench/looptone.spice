@@ -10,6 +10,7 @@
 .param lead=250n
 .param first={release+lead}
 .param period=500n
+* tools/model.tcl runs its record from the settle, count, tone_bin, mean and amplitude lines here
 .param settle=200
 .param count=4096
 .param tone_bin=4

@@ -39,3 +39,15 @@ test model_dacq_pulse {
 } -6e-16
 test model_dacq_bit_errors {catch {model_library eval [list read_dacq $cases/model_dacq_bit_errors.txt]}} 1
 test model_dacq_missing_figure {catch {model_library eval [list read_dacq $cases/model_dacq_missing.txt]}} 1
+
+# RECORD SETTINGS
+test model_record_settings_looptone {
+    set settings [model_library eval [list record_settings [file join $project_root bench looptone.spice]]]
+    lmap name {settle count tone_bin mean amplitude} {expr {double([dict get $settings $name])}}
+} {200.0 4096.0 4.0 0.5 0.25}
+test model_record_settings_missing {
+    catch {model_library eval [list record_settings [file join $project_root tests cases record_no_amplitude.spice]]}
+} 1
+test model_record_settings_twice {
+    catch {model_library eval [list record_settings [file join $project_root tests cases record_count_twice.spice]]}
+} 1

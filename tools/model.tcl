@@ -17,9 +17,34 @@ set model_settings {
     settle      2048
     capacitances {0.1p 10p}
     bench_capacitance 1p
-    record_settle 200
-    record_count 4096
-    record_bin   4
+}
+
+# RECORD SETTINGS
+# The transistor record's settling clocks, recorded clocks, tone bin, mean and amplitude are
+# read from the .param lines of its deck, so that the model runs exactly the same record.
+proc record_settings {path} {
+    set wanted {settle count tone_bin mean amplitude}
+    set settings [dict create]
+    set line 0
+    foreach text [read_lines $path] {
+        incr line
+        if {![regexp {^\.param\s+([a-z_]+)\s*=\s*(\S+)\s*$} $text -> name value]} {
+            continue
+        }
+        if {$name ni $wanted} {
+            continue
+        }
+        if {[dict exists $settings $name]} {
+            error "$path:$line: .param $name is given twice"
+        }
+        dict set settings $name [parse_number $value "$path:$line: $name"]
+    }
+    foreach name $wanted {
+        if {![dict exists $settings $name]} {
+            error "$path: no .param $name"
+        }
+    }
+    return $settings
 }
 
 # BLOCK DECKS
@@ -632,22 +657,23 @@ proc model_main {} {
     }
 
     # THE TRANSISTOR RECORD
-    # The whole-loop tone record of bench/looptone.spice (make looptone): 200 clocks to settle,
-    # 4096 recorded, the tone on bin 4 (1953.125 Hz), 1 pF at IIN, and the model's noise off,
-    # since devices make no noise in a transient.
+    # The whole-loop tone record of bench/looptone.spice (make looptone) with 1 pF at IIN and
+    # the model's noise off, since devices make no noise in a transient.
+    global model_root
+    set record [record_settings [file join $model_root bench looptone.spice]]
     set quiet $parameters
     foreach key {noise_low noise_high noise_ota1 noise_ota2} {
         dict set quiet $key 0.0
     }
-    set record_hz [expr {[dict get $model_settings record_bin] /
-        ([dict get $model_settings record_count] * [dict get $model_settings period])}]
+    set record_hz [expr {[dict get $record tone_bin] /
+        ([dict get $record count] * [dict get $model_settings period])}]
     write_parameters [file join $directory params_record.txt] $quiet \
         [dict get $model_settings bench_capacitance] $seed
     foreach range {0 1} {
         run_model $directory record_$range params_record.txt record_$range.bits [concat \
-            [timing_arguments] +range=$range +skip=[dict get $model_settings record_settle] \
-            +count=[dict get $model_settings record_count] +tone_hz=[format %.10f $record_hz] \
-            +amplitude=0.25 +mean=0.5]
+            [timing_arguments] +range=$range +skip=[format %d [expr {int([dict get $record settle])}]] \
+            +count=[format %d [expr {int([dict get $record count])}]] +tone_hz=[format %.10f $record_hz] \
+            +amplitude=[dict get $record amplitude] +mean=[dict get $record mean]]
     }
 
     foreach {range name} {0 low 1 high} {
