@@ -44,15 +44,20 @@ vprobe sense1 s1 dc 0 ac 0
 iprobe 0 s1 dc 0 ac 0
 
 * INTEGRATOR 2 AND COMPARATOR
-xint2 v1 s2 s2 v2 vcm rstn vbp vbpc vbnc vbn vddaota2 0 integrator2
+* S2 is held at VCM by a source, as the running loop holds it in band, so that R2 loads V1 in
+* full down to the first point of the sweep. The source returns to the pin side of RVCM, because
+* R2's signal current through RVCM would move OTA1's reference input and spoil the reading.
+xint2 v1 s2 sense2 v2 vcm rstn vbp vbpc vbnc vbn vddaota2 0 integrator2
+vholds2 s2 vcmpin 0
 xcomparator v2 vcm clk rstn bcomparator bbcomparator vdda 0 comparator ; outputs left open
 
 * DC FEEDBACK
-* A very large inductor from each output to its summing node closes the integrators at DC only,
-* so the operating point sits near VCM. It resonates with C1 and C2 below 1 Hz, and the sweeps
-* start at 10 Hz.
+* A very large inductor from V1 to S1 closes the first integrator at DC only, so the operating
+* point sits near VCM. It resonates with C1 below 1 Hz, and the sweeps start at 10 Hz. OTA2 is
+* closed the same way on its own input, which the capacitor holds at VCM for AC.
 lhold1 v1 s1 1t
-lhold2 v2 s2 1t
+lhold2 v2 sense2 1t
+csense2 sense2 vcmpin 1u
 
 * GM FIXTURE
 * A second OTA1 cell with its output held at VCM gives the short-circuit transconductance,
