@@ -62,7 +62,7 @@ csense2 sense2 vcmpin 1u
 * GM FIXTURE
 * A second OTA1 cell with its output held at VCM gives the short-circuit transconductance,
 * which is the gm of its input pair less the small loss at the folding nodes.
-xotagm vcm gmin gmout vbp vbpc vbnc vbn vdda 0 ota k=6.4
+xotagm vcm gmin gmout vbp vbpc vbnc vbn vdda 0 ota k=8.4 ; same k as OTA1
 vgmin gmin vcm dc 0 ac 1
 vgmout gmout 0 1.3
 

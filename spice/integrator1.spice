@@ -1,7 +1,7 @@
 .subckt integrator1 s1 sense1 v1 vcm rstn vbp vbpc vbnc vbn vdda vss
 
 * OTA1
-xota vcm sense1 v1 vbp vbpc vbnc vbn vdda vss ota k=6.4 ; 160 uA, for gm above 0.74 mS at ff_hot
+xota vcm sense1 v1 vbp vbpc vbnc vbn vdda vss ota k=8.4 ; 215 uA, for 63 dB into R2 at ff_hot
 
 * C1
 * Eight plates of the 27.8 um size used for 6.25 pF make exactly twice that, perimeter term included,
@@ -16,7 +16,7 @@ xc1g s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
 xc1h s1 v1 sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8
 
 * COMPENSATION
-xccomp v1 vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 ; 3 pF holds the crossover near 35 MHz, for phase margin at ff_hot
+xccomp v1 vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF holds the crossover near 31 MHz against the larger gm, for phase margin at ff_hot
 
 * RESET SWITCH
 xrstp rst rstn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 ; small inverter, static input

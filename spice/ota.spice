@@ -1,12 +1,12 @@
 .subckt ota inp inn out vbp vbpc vbnc vbn vdda vss k=1
 
 * TAIL AND INPUT PAIR
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w={40*k} l=2 ad={20*k} as={20*k} pd={2*(40*k+0.5)} ps={2*(40*k+0.5)} ; 18.75 uA per k, about 0.17 V saturation against 0.48 V of headroom at ss_cold
-xinp foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w={64*k} l=1 ad={32*k} as={32*k} pd={2*(64*k+0.5)} ps={2*(64*k+0.5)} ; near weak inversion for gm at ff_hot, drain area kept small for the folding pole
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w={43*k} l=2 ad={21.5*k} as={21.5*k} pd={2*(43*k+0.5)} ps={2*(43*k+0.5)} ; 20.2 uA per k, taken from the folding branches for gm at the same supply current, 0.16 V saturation in 0.47 V of headroom at ss_cold
+xinp foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w={64*k} l=1 ad={32*k} as={32*k} pd={2*(64*k+0.5)} ps={2*(64*k+0.5)} ; weak inversion at ff_hot, where more width adds folding-node capacitance and little gm
 xinn foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w={64*k} l=1 ad={32*k} as={32*k} pd={2*(64*k+0.5)} ps={2*(64*k+0.5)}
 
 * FOLDING SINKS AND N CASCODES
-xsinkp foldp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={20.5*k} l=2 ad={10.25*k} as={10.25*k} pd={2*(20.5*k+0.5)} ps={2*(20.5*k+0.5)} ; 2.56 times the bias reference, leaves about 3 uA per k in each branch
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={20.5*k} l=2 ad={10.25*k} as={10.25*k} pd={2*(20.5*k+0.5)} ps={2*(20.5*k+0.5)} ; 2.56 times the bias reference, leaves about 2.7 uA per k in each branch
 xsinkn foldn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={20.5*k} l=2 ad={10.25*k} as={10.25*k} pd={2*(20.5*k+0.5)} ps={2*(20.5*k+0.5)}
 xcascp mirror vbnc foldp vss sky130_fd_pr__nfet_g5v0d10v5 w={5*k} l=1 ad={2.5*k} as={2.5*k} pd={2*(5*k+0.5)} ps={2*(5*k+0.5)} ; short device for the folding pole, matched by the bias replica
 xcascn out vbnc foldn vss sky130_fd_pr__nfet_g5v0d10v5 w={5*k} l=1 ad={2.5*k} as={2.5*k} pd={2*(5*k+0.5)} ps={2*(5*k+0.5)}
