@@ -1,4 +1,4 @@
-DAC1 charge per transition, bit patterns through the real comparator
+DAC1 charge per transition into the first integrator, bit patterns through the real comparator
 .param vcm=1.30
 .param period=500n
 .param first=1u
@@ -16,7 +16,15 @@ vclk clk_src 0 pulse(0 {vdd} {first} 2n 2n {period/2-2n} {period})
 rclk clk_src clk 50
 
 * SUMMING NODES AND VCM
-vs1 s1 0 {vcm}
+* DAC1 drives the first integrator, as in the loop. S1 then sits off VCM in proportion to the
+* current that OTA1 integrates, and the DAC1 output node meets that offset at every edge. A sink
+* at S1 takes the mean current of each pattern, as the input does in the loop, so V1 stays in
+* its swing. R2 is a plain load here, since its current comes from OTA1 and not through C1.
+.param ibalance=5u
+vs1 s1dac s1 0
+xint1 s1 s1 v1 vcm rstn vbp vbpc vbnc vbn vdda 0 integrator1
+rload v1 vcm 1.5meg
+bbalance s1 0 i = {ibalance} * v(mean)
 vs2 s2 0 {vcm}
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 100
@@ -33,12 +41,18 @@ cref iref_src 0 1p
 vrefmeas iref iref_src 0
 
 * BIT PATTERN
-* Segments of lead + count clocks each: all zeros, all ones, 0101, 0011. The bit decided at
-* rising edge k is set half a clock earlier, so vin is steady at every decision.
+* Segments of lead + count clocks each: all zeros, all ones, 0001, 0111, 0101, 0011. The bit
+* decided at rising edge k is set half a clock earlier, so vin is steady at every decision.
 bcycle cycle 0 v = floor((time - {first})/{period} + 0.5)
-bwant want 0 v = (v(cycle) >= {segment} && v(cycle) < {2*segment}) ? 1 :
-+ (v(cycle) >= {2*segment} && v(cycle) < {3*segment}) ? v(cycle) - 2*floor(v(cycle)/2) :
-+ (v(cycle) >= {3*segment}) ? floor(v(cycle)/2) - 2*floor(v(cycle)/4) : 0
+bsegment segment 0 v = floor(v(cycle)/{segment})
+bphase phase 0 v = v(cycle) - 4*floor(v(cycle)/4)
+bwant want 0 v = (v(segment) > 0.5 && v(segment) < 1.5) ? 1 :
++ (v(segment) > 1.5 && v(segment) < 2.5) ? (v(phase) > 2.5 ? 1 : 0) :
++ (v(segment) > 2.5 && v(segment) < 3.5) ? (v(phase) > 0.5 ? 1 : 0) :
++ (v(segment) > 3.5 && v(segment) < 4.5) ? v(phase) - 2*floor(v(phase)/2) :
++ (v(segment) > 4.5) ? floor(v(phase)/2) : 0
+bmean mean 0 v = (v(segment) > 0.5 && v(segment) < 1.5) ? 1 : (v(segment) > 1.5 && v(segment) < 2.5) ? 0.25 :
++ (v(segment) > 2.5 && v(segment) < 3.5) ? 0.75 : (v(segment) > 3.5) ? 0.5 : 0
 bvin vin_src 0 v = {vcm} + 0.1 - 0.2*v(want)
 rvin vin_src vin 1k
 vvref vref_src 0 {vcm}
@@ -51,7 +65,8 @@ vcountflag count_flag 0 {count}
 
 * DEVICES UNDER TEST
 .include spice/mirror_array.spice
-xdut iin iref s1 s2 vcm range b bb ib rstn vdda 0 mirror_array
+.include spice/integrator1.spice
+xdut iin iref s1dac s2 vcm range b bb ib rstn vdda 0 mirror_array
 xbias ib vbp vbpc vbnc vbn vdda 0 bias
 xcmp vin vref clk rstn b bb vdda 0 comparator
 xshift b bs vdda vddd 0 level_shifter
@@ -65,10 +80,10 @@ cwire_bb bb 0 30f
 * gate-coupling packets needs reltol=1e-5 (1e-4 reads 0.12 fC high, 1e-6 about 0.03 fC low).
 .option reltol=1e-5 method=gear
 
-.tran 1n {first+4*segment*period} 0 5n
+.tran 1n {first+6*segment*period} 0 5n
 
 .control
-save i(vs1) v(b) v(want) v(vdda) v(first_flag) v(lead_flag) v(count_flag)
+save i(vs1) v(s1) v(b) v(want) v(vdda) v(first_flag) v(lead_flag) v(count_flag)
 run
 
 * WINDOWS
@@ -84,7 +99,11 @@ let zeros_from = first + lead * period
 let zeros_to = zeros_from + count * period
 let ones_from = zeros_from + segment * period
 let ones_to = ones_from + count * period
-let alternate_from = ones_from + segment * period
+let quarter_from = ones_from + segment * period
+let quarter_to = quarter_from + count * period
+let three_from = quarter_from + segment * period
+let three_to = three_from + count * period
+let alternate_from = three_from + segment * period
 let alternate_to = alternate_from + count * period
 let pairs_from = alternate_from + segment * period
 let pairs_to = pairs_from + count * period
@@ -95,7 +114,7 @@ let ones_quiet = ones_to - period + 150n
 let half_supply = v(vdda)[0] / 2
 let bit_errors = 0
 let cycle = 0
-while cycle < 4 * segment
+while cycle < 6 * segment
   let sample = first + cycle * period + 200n
   meas tran b_now find v(b) at=$&sample
   meas tran want_now find v(want) at=$&sample
@@ -106,33 +125,47 @@ end
 * CHARGE INTO S1
 meas tran q_zeros integ i(vs1) from=$&zeros_from to=$&zeros_to
 meas tran q_ones integ i(vs1) from=$&ones_from to=$&ones_to
+meas tran q_quarter integ i(vs1) from=$&quarter_from to=$&quarter_to
+meas tran q_three integ i(vs1) from=$&three_from to=$&three_to
 meas tran q_alternate integ i(vs1) from=$&alternate_from to=$&alternate_to
 meas tran q_pairs integ i(vs1) from=$&pairs_from to=$&pairs_to
 meas tran i_static find i(vs1) at=$&ones_quiet
+meas tran s1_low min v(s1) from=$&zeros_from to=$&pairs_to
+meas tran s1_high max v(s1) from=$&zeros_from to=$&pairs_to
 
 * TRANSITION ERROR
-* Zero bits are charged at the all-zeros level, so leakage into S1 does not show up as a
-* transition error that grows with the pulse length.
-let ones = count / 2
+* Each pattern's charge less that of its ones and zeros at the all-ones and all-zeros levels, per
+* pulse. Zero bits are charged at the all-zeros level, so leakage into S1 does not show up as a
+* transition error that grows with the pulse length. 0001 and 0111 hold one pulse in four at a
+* mean of 0.25 and 0.75, so their difference is the part that follows the input.
 let idac = q_ones / (count * period)
-let expected = ones * q_ones / count + (count - ones) * q_zeros / count
-let dq_alternate = (q_alternate - expected) / (count / 2)
-let dq_pairs = (q_pairs - expected) / (count / 4)
+let per_zero = q_zeros / count
+let per_one = q_ones / count
+let dq_0001 = (q_quarter - count / 4 * per_one - 3 * count / 4 * per_zero) / (count / 4)
+let dq_0111 = (q_three - 3 * count / 4 * per_one - count / 4 * per_zero) / (count / 4)
+let dq_0101 = (q_alternate - count / 2 * per_one - count / 2 * per_zero) / (count / 2)
+let dq_0011 = (q_pairs - count / 2 * per_one - count / 2 * per_zero) / (count / 4)
 let idac_ua = 1e6 * idac
-let dq_0101_fc = 1e15 * dq_alternate
-let dq_0011_fc = 1e15 * dq_pairs
+let dq_0001_fc = 1e15 * dq_0001
+let dq_0111_fc = 1e15 * dq_0111
+let dq_0101_fc = 1e15 * dq_0101
+let dq_0011_fc = 1e15 * dq_0011
+let dq_slope_fc = 1e15 * (dq_0111 - dq_0001) / 0.5
 let dq_spread_fc = dq_0101_fc - dq_0011_fc
-let q_error_0101_ppm = 1e6 * (q_alternate - expected) / q_alternate
 let q_zero_fc = 1e15 * q_zeros
 let ones_check_ppm = 1e6 * (q_ones / (i_static * count * period) - 1)
+let s1_span_mv = 1e3 * (s1_high - s1_low)
 
 echo "bit_errors = $&bit_errors"
 echo "idac_ua = $&idac_ua"
+echo "dq_0001_fc = $&dq_0001_fc"
+echo "dq_0111_fc = $&dq_0111_fc"
 echo "dq_0101_fc = $&dq_0101_fc"
 echo "dq_0011_fc = $&dq_0011_fc"
+echo "dq_slope_fc = $&dq_slope_fc"
 echo "dq_spread_fc = $&dq_spread_fc"
-echo "q_error_0101_ppm = $&q_error_0101_ppm"
 echo "q_zero_fc = $&q_zero_fc"
 echo "ones_check_ppm = $&ones_check_ppm"
+echo "s1_span_mv = $&s1_span_mv"
 .endc
 .end

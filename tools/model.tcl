@@ -479,15 +479,18 @@ proc read_reset {path} {
     return $table
 }
 
-# Charge that each DAC1 pulse loses, from the isolated pulses of the dacq deck.
+# Charge that each DAC1 pulse carries beyond its ideal charge, from the dacq deck: a line through
+# the isolated pulses of 0001 (a mean of 0.25) and the isolated gaps of 0111 (0.75), whose
+# difference follows the current that OTA1 integrates while S1 is off VCM.
 proc read_dacq {path} {
+    set names {bit_errors dq_0001_fc dq_0111_fc}
     set figures [dict create]
     foreach text [read_lines $path] {
-        if {[regexp {^\s*(bit_errors|dq_0101_fc|dq_0011_fc)\s*=\s*(\S+)\s*$} $text -> name value]} {
+        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $text -> name value] && $name in $names} {
             dict set figures $name [parse_number $value "$path: $name"]
         }
     }
-    foreach name {bit_errors dq_0101_fc dq_0011_fc} {
+    foreach name $names {
         if {![dict exists $figures $name]} {
             error "$path: $name is missing"
         }
@@ -495,9 +498,10 @@ proc read_dacq {path} {
     if {[dict get $figures bit_errors] != 0} {
         error "$path: the comparator missed [dict get $figures bit_errors] bits of the pattern"
     }
-    # The 0011 pattern is read as a check that the bench ran whole; the model takes the
-    # isolated pulses, which lose the charge of two edges each.
-    return [dict create q_pulse [expr {[dict get $figures dq_0101_fc] * 1e-15}]]
+    set quarter [expr {[dict get $figures dq_0001_fc] * 1e-15}]
+    set three [expr {[dict get $figures dq_0111_fc] * 1e-15}]
+    set slope [expr {($three - $quarter) / 0.5}]
+    return [dict create q_pulse [expr {$quarter - 0.25 * $slope}] q_pulse_slope $slope]
 }
 
 proc read_noise {directory} {
@@ -541,7 +545,7 @@ proc write_parameters {path parameters capacitance seed} {
         "# source capacitance $capacitance at IIN"]
     lappend lines "vcm [dict get $model_settings vcm]"
     foreach key {c1 a1 gs1 v1_min v1_max r2 c2 a2 gs2 v2_min v2_max i_dac1 i_dac2 i_s2_base
-                 q_pulse tr bs_delay clkd_delay offset hysteresis noise_low noise_high
+                 q_pulse q_pulse_slope tr bs_delay clkd_delay offset hysteresis noise_low noise_high
                  noise_ota1 noise_ota2} {
         lappend lines [format "%s %.10g" $key [dict get $parameters $key]]
     }
@@ -642,7 +646,7 @@ proc model_main {} {
     compile_model $directory
 
     set lines {}
-    foreach key {c1 a1 r2 c2 a2 i_dac1 i_dac2 tr offset q_pulse noise_low noise_high noise_ota1} {
+    foreach key {c1 a1 r2 c2 a2 i_dac1 i_dac2 tr offset q_pulse q_pulse_slope noise_low noise_high noise_ota1} {
         lappend lines [figure_line model_$key [dict get $parameters $key]]
     }
     foreach range {0 1} {
