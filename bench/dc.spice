@@ -85,9 +85,14 @@ cclkd clkd 0 20f
 * stopped with "timestep too small".
 .options klu
 .tran 2n {first+(96+194*step)*period+50n} 0 1.999n
+* Step runs take reltol 1e-4: at 1e-3 the 50 uA step down read 0.08 %FS, at 1e-4 and 1e-5 0.46 (step bench, tt).
+.csparam step_run={step}
 
 .control
 save v(range_flag) v(vddd_flag) v(first_flag) v(step_flag) v(wave_flag) v(rstn) v(xdut.b) v(iin) v(vdda) v(bs) v(clk) i(vinmeas) i(vrefmeas) i(vddameas) v(xdut.s1) v(xdut.s2) v(xdut.v1) v(xdut.v2) v(vcm)
+if step_run > 0.5
+  option reltol=1e-4
+end
 run
 let first = v(first_flag)[0]
 let period = 500n

@@ -3,11 +3,12 @@ source [file join [file dirname [file normalize [info script]]] dcmeasure.tcl]
 
 set agreement_levels {0.05 0.1 0.3 0.5 0.7 0.9}
 
-# The dc bench with its range and level set, run as it stands otherwise.
+# The dc bench with its range and level set and reltol 1e-4, run as it stands otherwise.
+# At 1e-3 the mean at 0.05 FS in the 50 uA range read 0.095 %FS off 1e-4 and 1e-5 (dc bench, tt).
 proc dc_deck {range level} {
     lassign [model_environment] directory header netlist
     set body [bench_body dc [list .param\ range=0 .param\ range=$range \
-        .param\ level=0.37 .param\ level=$level]]
+        .param\ level=0.37 .param\ level=$level .options\ klu .options\ klu\ reltol=1e-4]]
     return [join [concat [list "agreement dc range $range level $level" ".include $header" \
         ".include $netlist"] $body] \n]\n
 }
