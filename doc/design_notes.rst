@@ -1172,3 +1172,114 @@ against the transistors' -53). The 128-clock counts of ones of the two streams
 agree within one, so the transistors' extra in-band power is not a drift of the
 level. That figure is not believed until the record at reltol 1e-4 with its 200
 settling clocks is run.
+
+OTA1 gain with S2 held
+----------------------
+
+In the running loop OTA2 holds S2 at VCM in band, so R2 loads V1 in full. The
+``ota1`` bench closed the second integrator at DC through a 1 T inductor from V2
+to S2, so S2 was free at the bench's 10 Hz point and the gain read high. The bench
+now holds S2 with a source returned to the pin side of the 100 Ohm VCM source and
+closes OTA2 on its own input. A first diagnostic hold returned to the ``vcm`` node
+itself and read 0.7 dB high, because R2's signal current through the VCM source
+resistance moved OTA1's reference input. Held correctly, the circuit of d3cd15c
+read 63.03 dB at tt, 64.74 at ss_cold and 60.86 at ff_hot: 0.86 dB of margin over
+the specification's 60 dB at ff_hot, and under the 3 dB aim at tt too.
+
+The gain is about gm1 times R2, so only gm1 raises it:
+
+- A wider input pair gave little. At 125 C the pair is in weak inversion with a
+  slope factor near 2, and twice the width gave 7.6 % more gm for 6.8 degrees of
+  phase margin lost to folding-node capacitance.
+- Longer cascodes doubled the output resistance but R2 dominates the load, so the
+  gain rose 0.2 dB for 9 degrees. L=2 on the P cascodes left a device out of
+  saturation at ff_hot.
+- Moving current from the folding branches into the tail raises gm at the same
+  supply current, but costs phase margin fast (44 per k lost 8 degrees).
+
+OTA1 now runs at k=8.4 (about 209 uA at tt) with a tail of 43 per k, and its
+compensation capacitor grows from 3 to 4.6 pF to hold the crossover near 31 MHz.
+``signoff sim ota1 ota2`` on c392ea8 (S2 held): gain 65.81, 67.52 and 63.61 dB,
+first integrator phase margin 64.5, 68.0 and 60.2 degrees, OTA2 phase margin
+62.3, 65.1 and 58.9 degrees at tt, ss_cold and ff_hot. At the crossings the gain
+reads 63.13 to 68.60 dB except 62.68 dB at ss, 125 C, 3.0 V with low res and cap,
+where R2 is 1.31 MOhm (59.87 dB there before the change). The supply current at
+tt rose from 0.223 to 0.274 mA (``dc``, 0.37 FS), against the 0.3 mA limit.
+
+DAC1 transition charge into the real integrator
+-----------------------------------------------
+
+The ``dacq`` bench measured DAC1's charge per pulse with S1 held by a source, and
+the model took that charge as a constant per pulse. In the loop S1 is held by
+OTA1, so it sits off VCM in proportion to the current that OTA1 integrates, and
+the DAC1 output node, which sits at the dump voltage while b = 0, meets that
+offset at every edge. Diagnostic copies of the ``dacq`` deck at ff_hot with the
+first integrator on S1 and a sink at S1 taking each pattern's mean, on the OTA1 of
+d3cd15c, gave the charge per pulse beyond its ideal value at pattern means of
+0.25, 0.5 and 0.75 (0001, 0101, 0111):
+
+==================================  =======  =======  =======  =========
+S1 and the dumps                    0.25     0.5      0.75     S1 span
+==================================  =======  =======  =======  =========
+S1 held by a source, dump to VCM    -0.77    -0.80    -0.78    0
+Real integrator, dump to VCM        1.06     2.54     3.92     24.4 mV
+Real integrator, dumps on S1        -2.43    -2.19    -2.53    24.8 mV
+==================================  =======  =======  =======  =========
+
+The charge grows with the input by 5.7 fC over the full scale when the dump
+follows VCM, and the slope vanishes when both dumps sit on an ideal copy of S1's
+voltage (a diagnostic source, not a design). A charge per pulse that follows the
+input times a pulse density that is even about midscale gives the loop third
+harmonic, and the constant part second harmonic, so this is the mechanism that
+the diagnostic copies of the whole loop pointed to (the loss came with OTA1's
+finite bandwidth and not with its nonlinearity).
+
+The ``dacq`` bench now drives the real first integrator with segments of zeros,
+ones, 0001, 0111, 0101 and 0011, and prints dq_0001_fc, dq_0111_fc and their
+slope over the full scale. The model takes a line through the 0001 and 0111
+points, q_pulse at zero input and q_pulse_slope, and adds half the pulse charge
+at each edge at the present input. With OTA1 at k=8.4 the bench reads 0.42 and
+2.73 fC at ff_hot (slope 4.63 fC, S1 span 18.7 mV; ``signoff sim dacq --corner
+ff_hot`` on d8ec555). The run took 477 s at ff_hot on a loaded machine, against
+352 s for the old deck on the same machine shortly before.
+
+Tolerance of the transient benches
+----------------------------------
+
+Each transient bench whose figure is a small difference ran once at tt at its own
+tolerance and once at ten times tighter reltol on the same netlist (d3cd15c, with
+a few other ngspice runs on the machine), and a figure is trusted where it moved
+by less than a tenth of its margin to the row. The dc, step and agreement figures
+are 64-clock triangular means, so they move in steps of one bit shift, 0.0947 %FS.
+
+====================================  ==========  ==========  ======  =======  =======
+Bench and figure (limit)              Own         Tight       Move    Margin   Holds
+====================================  ==========  ==========  ======  =======  =======
+dc 0.37 FS, 5 uA, err_pct (1)         0.0903      0.0044      0.086   0.910    yes
+dc 0.37 FS, 50 uA, err_pct (1)        0.0293      0.1240      0.095   0.971    yes
+dc 0.05 FS, 50 uA, err_pct (2)        0.0849      0.0098      0.076   1.915    yes
+dc 0.05 FS, 50 uA, V2 top (2.49 V)    1.5615      1.5291      0.032   0.929    yes
+dc 0.95 FS, 50 uA, err_pct (2)        0.2363      0.1416      0.095   1.76     yes
+step 50 uA, err_down_pct (2)          0.0849      0.4637      0.379   1.915    no
+step 50 uA, V2 low after up (0.49 V)  0.8123      0.7784      0.034   0.322    no
+step 5 uA, err_down_pct (2)           0.2691      0.5532      0.284   1.731    no
+agreement 0.05 FS, 50 uA (1 %FS)      0.4735      0.3788      0.095   0.527    no
+agreement 0.5 FS, 50 uA (1 %FS)       0.189       0.0947      0.095   0.811    no
+wakeup wake_us (10 us)                2.9747      2.9696      0.005   7.03     yes
+tone hd2_dbc (-80 dBc)                -90.810     -90.809     0.001   10.8     yes
+dacq dq_0101_fc (no row)              -0.6096     -0.5933     0.016   none     not judged
+====================================  ==========  ==========  ======  =======  =======
+
+The dc deck runs at reltol 1e-3 (tight 1e-4), the tone deck at 1e-6 with Gear
+(tight 1e-7), dacq at 1e-5 with Gear (tight 1e-6; that run stopped with a time
+step too small in the 0011 segment, after the 0101 window), wakeup at the default
+(tight 1e-4). The dc rows hold, at 0.37 FS only just. The step bench and the
+agreement command's dc runs now take reltol 1e-4: the step deck sets it when its
+step parameter is set, and tools/agreement.tcl sets it in its copies of the dc
+deck. At 1e-5 both gave the same bits as at 1e-4, and 3e-4 did not hold either of
+them. The step bench's six runs then take about 2150 CPU-seconds against 1462, and
+the agreement command, the longest pole of the CI run, about 500 s more (its
+twelve dc runs 107 to 149 s each against 74 to 101 s). With the change the
+agreement figure reads 0.379 %FS at tt (0.473 %FS in the CI run of ca97b2b).
+Not run: ss_cold and ff_hot, the dc tone ends, the overload bench (no row reads
+it), and the other agreement points at both tolerances one by one.
