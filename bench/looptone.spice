@@ -49,7 +49,7 @@ vrefmeas iref iref_src 0
 vfirstflag first_flag 0 {first}
 vsettleflag settle_flag 0 {settle}
 vcountflag count_flag 0 {count}
-vtoneflag tone_flag 0 {tone_hz}
+vbinflag bin_flag 0 {tone_bin}
 vvdddflag vddd_flag 0 {vddd}
 
 * DEVICE UNDER TEST
@@ -68,7 +68,7 @@ cclkd clkd 0 20f
 .tran 2n {first+(settle+count)*period+50n} 0 1.999n
 
 .control
-save v(first_flag) v(settle_flag) v(count_flag) v(tone_flag) v(vddd_flag) v(bs) v(xdut.v1) v(xdut.v2)
+save v(first_flag) v(settle_flag) v(count_flag) v(bin_flag) v(vddd_flag) v(bs) v(xdut.v1) v(xdut.v2)
 run
 let first = v(first_flag)[0]
 let period = 500n
@@ -83,14 +83,14 @@ meas tran v2_max max v(xdut.v2) from=$&start to=$&stop
 let first_value = v(first_flag)[0]
 let settle_value = v(settle_flag)[0]
 let count_value = v(count_flag)[0]
-let tone_value = v(tone_flag)[0]
+let bin_value = v(bin_flag)[0]
 let vddd_value = v(vddd_flag)[0]
 echo "# written by bench/looptone.spice" > looptone.txt
 echo "first $&first_value" >> looptone.txt
 echo "period 5e-07" >> looptone.txt
 echo "settle $&settle_value" >> looptone.txt
 echo "count $&count_value" >> looptone.txt
-echo "tone $&tone_value" >> looptone.txt
+echo "bin $&bin_value" >> looptone.txt
 echo "vddd $&vddd_value" >> looptone.txt
 set wr_singlescale
 wrdata looptone_bs.txt v(bs)

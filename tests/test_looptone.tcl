@@ -4,6 +4,7 @@ interp create looptone_library
 looptone_library eval [list source [file join $project_root tools looptone.tcl]]
 
 # RECORD HEADER
+# Bin 4 of 4096 clocks of 500 ns is 1953.125 Hz exactly, where ngspice would print 1953.12.
 test looptone_record_tone {
     dict get [looptone_library eval [list read_record $cases/looptone_record.txt]] tone
 } 1953.125
@@ -24,7 +25,7 @@ proc looptone_trace {levels} {
     }
     return [list $times $values]
 }
-set looptone_short [dict create first 0.0 period 1e-6 settle 0 count 4 tone 1 vddd 1.8]
+set looptone_short [dict create first 0.0 period 1e-6 settle 0 count 4 bin 1 tone 250000.0 vddd 1.8]
 test looptone_bits {
     lassign [looptone_trace {1 0 0 1}] times values
     looptone_library eval [list record_bits $looptone_short $times $values]

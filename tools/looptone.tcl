@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] sndr.tcl]
 # WHOLE-LOOP TONE RECORD
 # Reads what bench/looptone.spice leaves in its run folder: looptone.txt (first clock, period,
 # settling clocks, recorded clocks, tone, VDDD) and looptone_bs.txt (time and BS, as ngspice's
-# wrdata writes them). BS is read 1 ns after each falling CLK edge of the record, as the dc
+# wrdata writes them). The tone is worked out from its bin, since ngspice prints six digits and a
+# tone must sit on its bin to 1e-6. BS is read 1 ns after each falling CLK edge of the record, as the dc
 # bench reads it, and the bits go through sndr.tcl with the Hann window.
 
 set looptone_band 7812.5
@@ -12,18 +13,19 @@ proc read_record {path} {
     set keys [dict create]
     foreach record [read_key_values $path] {
         lassign $record line key values
-        if {$key ni {first period settle count tone vddd}} {
+        if {$key ni {first period settle count bin vddd}} {
             error "$path:$line: unknown key '$key'"
         }
         take_scalar keys $key $values "$path:$line"
     }
     set result [dict create]
-    foreach key {first period settle count tone vddd} {
+    foreach key {first period settle count bin vddd} {
         if {![dict exists $keys $key]} {
             error "$path: key $key is missing"
         }
         dict set result $key [parse_number [dict get $keys $key] "$path: $key"]
     }
+    dict set result tone [expr {[dict get $result bin] / ([dict get $result count] * [dict get $result period])}]
     return $result
 }
 
