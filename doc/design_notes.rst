@@ -1234,6 +1234,21 @@ harmonic, and the constant part second harmonic, so this is the mechanism that
 the diagnostic copies of the whole loop pointed to (the loss came with OTA1's
 finite bandwidth and not with its nonlinearity).
 
+The whole loop on transistors shows the same (``signoff sim looptone --corner
+ff_hot --at range=1``, reltol 1e-4, 200 settling and 4096 recorded clocks, Hann,
+on 7171a94 with the OTA1 of d3cd15c, and a diagnostic copy of it): 73.1 dB
+noise-free with HD2 -76.3 and HD3 -78.0 dBc as built, and 73.9 dB with HD2 -75.4
+and HD3 -81.8 dBc with both dumps on an ideal copy of S1, so the slope is worth
+about 4 dB of HD3 and the constant part leaves HD2 where it was. The model with
+the charge line of the same circuit (``signoff sim model --corner ff_hot`` on a
+copy of 258360e with the OTA1 of d3cd15c) reads 72.5 dB, HD2 -73.5 and HD3 -84.7
+dBc on the same record, against 80.2 dB when it took the constant charge of the
+held S1 (CI run of b53c75a): within 0.6 dB of SNDR and 2.8 dB of HD2 now, while
+its HD3 is 6.7 dB low. The model leaves out the dumped current in VCM, which may
+carry the rest of the HD3: the diagnostic copy above moves the dumps off VCM as
+well as onto S1, and earlier copies with the dumps on an ideal 1.30 V node of
+their own gained 3.6 dB of HD3 at this corner.
+
 The ``dacq`` bench now drives the real first integrator with segments of zeros,
 ones, 0001, 0111, 0101 and 0011, and prints dq_0001_fc, dq_0111_fc and their
 slope over the full scale. The model takes a line through the 0001 and 0111

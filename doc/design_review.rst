@@ -233,3 +233,9 @@ blocks as schematics.
      - HD2 and HD3 of the whole loop at or under -80 dBc noise-free at every corner; the transistor record beside the model's, within 2 dB of SNDR and 3 dB of each harmonic
      - ``make looptone`` (transistor record at every corner and both ranges, and the model on the same record with its noise off)
      - Open: the make target and the model's record_* figures are built (the model on the record, noise off, CI run of b53c75a: 79.5 and 80.2 dB at ff_hot, 81.9 to 84.0 dB elsewhere); the transistor record has not been run on the present netlists, and the mechanism at ff_hot is not found yet
+   * - W16
+     - OTA1's gain has little margin at ff_hot: read with S2 held at VCM through the pin side of the VCM source, 60.86 dB at ff_hot, 63.03 at tt and 64.74 at ss_cold on d3cd15c (the bench's 10 Hz figure, with S2 free, read 61.66, 63.39 and 64.95 dB)
+     - moderate
+     - 3 dB of margin on the gain read with S2 held: OTA1 at k=8.4 with a tail of 43 per k and 4.6 pF of compensation
+     - ``ota1`` (S2 held by a source returned to the pin side of the VCM source, OTA2 closed on its own input)
+     - Done: 65.81, 67.52 and 63.61 dB at tt, ss_cold and ff_hot (``signoff sim ota1`` on c392ea8); 62.68 dB at ss, 125 C, 3.0 V with low res and cap, over the 60 dB row; supply current 0.274 mA at tt
