@@ -1298,3 +1298,43 @@ twelve dc runs 107 to 149 s each against 74 to 101 s). With the change the
 agreement figure reads 0.379 %FS at tt (0.473 %FS in the CI run of ca97b2b).
 Not run: ss_cold and ff_hot, the dc tone ends, the overload bench (no row reads
 it), and the other agreement points at both tolerances one by one.
+
+Dump node off VCM (not landed)
+------------------------------
+
+While b = 0 DAC1 dumps 5 uA into VCM, the reference of both OTAs and the
+comparator, and the loop's distortion moved with the VCM source impedance (W13).
+Two holders for a dump node of its own were built on a branch and not landed:
+
+- A pfet pair comparing the node with VCM, driving an nfet shunt with a 22 uA
+  standing current, a 0.7 pF Miller capacitor with 30 kOhm and 20 pF on the node.
+  VCM's mean current with RSTN high fell from 3.29 uA to 0.15 pA (tt, 0.37 FS) and
+  the start and wake-up were unchanged, since DAC1 still flows into VCM while RSTN
+  is low. It added 24 uA of supply current, which with the larger OTA1 left the
+  IP at 0.298 mA at tt against the 0.3 mA limit, and the charge per 0101 pulse in
+  the old ``dacq`` deck went from -0.61 to -1.11 fC at tt (with 1 pF on the node
+  -7.8 fC, since both DAC1 switches conduct for about 2 ns and the falling gate
+  pulls the node down 20 mV, which S1 then refills). It holds the node at VCM,
+  which leaves the charge that follows the input in place.
+- A holder whose reference input is S1, with the node capacitor (5 pF) as its
+  dominant pole and a 4.8 uA balance current into the node while b = 1, so that
+  the shunt carries about 5 uA in both states (6.4 uA of supply current, phase
+  margin 74 to 79 degrees). The charge per pulse lost its slope (0.34, 0.56 and
+  1.09 fC over the full scale at ff_hot, tt and ss_cold) but its constant part
+  moved with the corner (-0.2, 2.1 and 3.8 fC), which the model reads as about
+  71 dB at ss_cold, and with RSTN low DAC1 settled at 38 uA at tt (16 to 48 uA
+  over the corners) in the ``wakeup`` bench, whose row reads only the settling
+  time. The cause of the second was not found.
+
+The dump node stays on VCM in the IP for now, W13 and W19 stay open, and the VCM
+pin's source impedance is not stated yet.
+
+An isolation cascode between DAC1's output node and its steering switches was
+tried too (a W=20 L=0.5 pfet sharing the Wilson output cascode's gate, switches
+cut from W=10 to W=4, their wells on the output node; branch only). The output
+node's gain from the switch side fell from about 0.9 to 0.012 and the S1 window
+at ss_cold moved from 1.598 to 1.570 V at its top, but the slope stayed at 2.40,
+3.03 and 2.53 fC at tt, ss_cold and ff_hot, with -0.54 to -0.67 fC at 0101. The
+output node still swung 30 mV at each edge: with the switch wells on it, the off
+switch's gate couples the full logic swing into it. Wells on the switch-side node
+are the next step; the model reads about 70 to 71.6 dB with these charges.
