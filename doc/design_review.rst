@@ -231,11 +231,23 @@ blocks as schematics.
      - The whole loop on transistors has no SNDR margin at ff_hot (74.5 and 72.9 dB noise-free on b632f29, HD2 -77.3 and -75.5, HD3 -77.0 and -78.0 dBc), and the model on the same record reads 77.9 to 80.3 dB
      - serious
      - HD2 and HD3 of the whole loop at or under -80 dBc noise-free at every corner; the transistor record beside the model's, within 2 dB of SNDR and 3 dB of each harmonic
-     - ``make looptone`` (transistor record at every corner and both ranges, and the model on the same record with its noise off)
-     - Open: the make target and the model's record_* figures are built (the model on the record, noise off, CI run of b53c75a: 79.5 and 80.2 dB at ff_hot, 81.9 to 84.0 dB elsewhere); the transistor record has not been run on the present netlists, and the mechanism at ff_hot is not found yet
+     - ``make looptone`` (transistor record at every corner and both ranges, and the model on the same record with its noise off); ``dacq`` with the real first integrator
+     - Open: the mechanism is found. S1 sits off VCM in proportion to the current that OTA1 integrates and the DAC1 output node meets that offset at every edge, so DAC1's charge per pulse grows with the input (4.63 fC over the full scale at ff_hot). The ``dacq`` bench now measures it into the real integrator and the model takes it, which brings the model to 72.5 dB against the transistors' 73.1 dB at ff_hot, 50 uA (HD2 within 2.8 dB, HD3 6.7 dB low), and takes the SNDR rows under 72 dB at every corner (pending). The circuit fix is not landed (design notes, Dump node off VCM)
    * - W16
      - OTA1's gain has little margin at ff_hot: read with S2 held at VCM through the pin side of the VCM source, 60.86 dB at ff_hot, 63.03 at tt and 64.74 at ss_cold on d3cd15c (the bench's 10 Hz figure, with S2 free, read 61.66, 63.39 and 64.95 dB)
      - moderate
      - 3 dB of margin on the gain read with S2 held: OTA1 at k=8.4 with a tail of 43 per k and 4.6 pF of compensation
      - ``ota1`` (S2 held by a source returned to the pin side of the VCM source, OTA2 closed on its own input)
      - Done: 65.81, 67.52 and 63.61 dB at tt, ss_cold and ff_hot (``signoff sim ota1`` on c392ea8); 62.68 dB at ss, 125 C, 3.0 V with low res and cap, over the 60 dB row; supply current 0.274 mA at tt
+   * - W13
+     - DAC1 dumps 5 uA into VCM while b = 0, and VCM is the reference of both OTAs and the comparator, so the loop's distortion moves with the VCM source impedance
+     - serious
+     - The dumped currents go to a node of their own held at the summing-node voltage; the VCM source impedance is stated and the tone run at both ends
+     - ``dacq`` with the real integrator; ``wakeup``; ``make looptone``
+     - Open: a holder at VCM (24 uA) and one that follows S1 (6.4 uA) were built on branches and not landed, the first for the supply current and the charge that still follows the input, the second for a DAC1 current of 16 to 48 uA while RSTN is low (design notes, Dump node off VCM)
+   * - W19
+     - Moving DAC1's dump off VCM can stop the start, because a holder biased from the DAC tap has no bias during the ramp
+     - moderate
+     - DAC1 steered into VCM while RSTN is low, or a dump path that needs no bias
+     - ``wakeup`` and the start-up row with the new node
+     - Open with W13: both holders steered DAC1 into VCM while RSTN was low; the first kept the wake-up (2.97 to 3.35 us at tt) and start-up unchanged
