@@ -90,7 +90,7 @@ Other recorded runs, outside the rows:
 | Figure | Result | Run |
 |---|---|---|
 | In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151.3 pA (tt), 151.3 (ss_cold), 152.8 (ff_hot); mirror 126.3 / 129.8 / 123.3, DAC 83.3 / 77.7 / 90.3, input stage 2.3 / 2.1 / 2.6 | `make noise` |
-| DAC1 charge lost per pulse, and the 0101 against 0011 spread | 0.60 / 0.059 fC (tt), 0.31 / 0.105 (ss_cold), 0.83 / 0.044 (ff_hot) | `make dacq` |
+| DAC1 charge per pulse into the first integrator beyond its ideal value, at pattern means of 0.25 and 0.75 (0001, 0111), and its slope over the full scale | -0.29 / 1.53 fC, 3.64 fC (tt); -1.13 / 0.55, 3.35 (ss_cold); 0.42 / 2.73, 4.63 (ff_hot); S1 spans 15.3, 12.5 and 18.7 mV | `dacq` deck of `signoff sim model` on d8ec555 |
 | Wake-up time, VDDA and IREF valid to DAC1 within 0.1 % and every bias settled | 3.0 us (tt), 4.6 (ss_cold), 3.4 (ff_hot) | signoff run, `wakeup` |
 | Integrator swing, where S1 or S2 leaves its centre by 1 mV: V1 low to high, V2 low to high | 0.40 to 2.69 V, 0.34 to 2.97 V (tt); 0.32 to 2.61, 0.27 to 2.73 (ss_cold); 0.53 to 2.42, 0.44 to 3.18 (ff_hot) | `make swing` |
 | Centring sink against DAC2 | 0.116 uA (tt), 0.118 (ss_cold), 0.115 (ff_hot) against 0.231 uA (tt) | signoff run, `ota1`; `model` deck |
