@@ -339,8 +339,8 @@ run once outside CI) the model gives 83.4 dB with the same tone.
 Spectra
 -------
 
-The model's output spectrum at tt (the model run of the signoff run recorded in the
-README, plotted with ``doc/plots/spectrum.gp``) with the specification's tone (2 kHz
+The model's output spectrum at tt (``signoff sim model --corner tt`` on d8ec555, with
+DAC1's charge per pulse that follows the input, plotted with ``doc/plots/spectrum.gp``) with the specification's tone (2 kHz
 at -6 dBFS about midscale, 131 072 bits, 4-term Blackman-Harris window) and 10 pF at
 IIN, in each range:
 
