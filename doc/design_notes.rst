@@ -1336,5 +1336,8 @@ node's gain from the switch side fell from about 0.9 to 0.012 and the S1 window
 at ss_cold moved from 1.598 to 1.570 V at its top, but the slope stayed at 2.40,
 3.03 and 2.53 fC at tt, ss_cold and ff_hot, with -0.54 to -0.67 fC at 0101. The
 output node still swung 30 mV at each edge: with the switch wells on it, the off
-switch's gate couples the full logic swing into it. Wells on the switch-side node
-are the next step; the model reads about 70 to 71.6 dB with these charges.
+switch's gate couples the full logic swing into it. With the switch wells moved to
+the switch-side node the slope read 2.77 and 3.22 fC at tt and ff_hot (``signoff
+sim dacq`` on a copy of 49016e7), no better, so the output node's capacitance is
+not the whole story: the switch node's own charge and S1's step at each edge stay.
+The model reads about 70 to 71.6 dB with these charges.
