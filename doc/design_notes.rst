@@ -1250,13 +1250,39 @@ well as onto S1, and earlier copies with the dumps on an ideal 1.30 V node of
 their own gained 3.6 dB of HD3 at this corner.
 
 The ``dacq`` bench now drives the real first integrator with segments of zeros,
-ones, 0001, 0111, 0101 and 0011, and prints dq_0001_fc, dq_0111_fc and their
-slope over the full scale. The model takes a line through the 0001 and 0111
-points, q_pulse at zero input and q_pulse_slope, and adds half the pulse charge
-at each edge at the present input. With OTA1 at k=8.4 the bench reads 0.42 and
-2.73 fC at ff_hot (slope 4.63 fC, S1 span 18.7 mV; ``signoff sim dacq --corner
-ff_hot`` on d8ec555). The run took 477 s at ff_hot on a loaded machine, against
-352 s for the old deck on the same machine shortly before.
+ones, 0001, 0111, 0101 and 0011, and prints the charge of each pattern and the
+slope between 0001 and 0111 over the full scale. With OTA1 at k=8.4 it reads
+-0.29 / 1.53 fC at tt, -1.13 / 0.55 at ss_cold and 0.42 / 2.73 at ff_hot (0001 /
+0111; slopes 3.64, 3.35 and 4.63 fC; S1 spans 15.3, 12.5 and 18.7 mV; the
+``dacq`` decks of ``signoff sim model`` on d8ec555). The run took 477 s at ff_hot
+on a loaded machine, against 352 s for the old deck shortly before.
+
+A model that took the line through 0001 and 0111 as its charge per pulse (d8ec555)
+read under the transistors. The whole loop on transistors of d8ec555 (``signoff
+sim looptone --corner tt,ss_cold,ff_hot --at range=0,1``, the record of ``make
+looptone``) against the model on the same record with its noise off, SNDR, HD2
+and HD3:
+
+=========  ==========================  ==========================  ==================  ==================
+Corner     Transistors, 5 uA           Transistors, 50 uA          Model, line         Model, midscale
+=========  ==========================  ==========================  ==================  ==================
+tt         78.9 dB, -93.3, -84.2 dBc   78.5 dB, -82.4, -84.6 dBc   72.2 / 73.2 dB      80.7 / 80.2 dB
+ss_cold    80.3 dB, -85.5, -88.3 dBc   84.5 dB, -92.2, -88.7 dBc   70.8 / 72.7 dB      82.3 / 79.9 dB
+ff_hot     74.9 dB, -83.2, -77.2 dBc   78.2 dB, -87.9, -80.8 dBc   72.7 / 75.1 dB      77.1 / 75.8 dB
+=========  ==========================  ==========================  ==================  ==================
+
+The line read 2 to 12 dB low, mostly as HD2 (-71.5 to -77.1 dBc), which the
+transistors do not show with OTA1 at k=8.4, while with the charge at midscale
+and no slope (the 0101 pattern) the model comes within 2.2 dB of SNDR at four of
+the six points and reads 4.6 dB low at ss_cold and 2.4 dB low at ff_hot in the
+50 uA range. Its HD3 at ff_hot in the 5 uA range is -92.5 against the
+transistors' -77.2 dBc. So the model takes the 0101 charge into the real
+integrator, and the deck's slope is printed but not modelled: how a charge that
+follows the input turns into harmonics in the loop is not understood yet, and
+the remaining HD3 at ff_hot is open (W11). The model rows were scaled by hand
+from the block decks of d8ec555 with the Verilator model (tools/model.tcl's
+record, reset timing and parameter files, the charge changed in the parameter
+file only).
 
 Tolerance of the transient benches
 ----------------------------------

@@ -18,7 +18,7 @@ module urbsigma_model (
     real c1, a1, gs1, v1_min, v1_max;
     real r2, c2, a2, gs2, v2_min, v2_max;
     real i_dac1, i_dac2, i_s2_base;
-    real q_pulse, q_pulse_slope;
+    real q_pulse;
     real tr, bs_delay, clkd_delay;
     real offset, hysteresis;
     real noise_current[2], noise_ota1, noise_ota2, noise_band;
@@ -126,7 +126,6 @@ module urbsigma_model (
                 "i_dac2":       i_dac2 = x0;
                 "i_s2_base":    i_s2_base = x0;
                 "q_pulse":      q_pulse = x0;
-                "q_pulse_slope": q_pulse_slope = x0;
                 "tr":           tr = x0;
                 "bs_delay":     bs_delay = x0;
                 "clkd_delay":   clkd_delay = x0;
@@ -143,7 +142,7 @@ module urbsigma_model (
         end
         $fclose(file);
         if (bs_delay < tr) fail("BS cannot change before the DACs");
-        if (seen != 28) fail($sformatf("%0d of 28 scalar keys given, or one given twice", seen));
+        if (seen != 27) fail($sformatf("%0d of 27 scalar keys given, or one given twice", seen));
         for (int r = 0; r < 2; r++) begin
             if (mirror_count[r] < 2) fail("mirror table needs two points in each range");
             if (reset_count[r] < 1) fail("reset table needs a point in each range");
@@ -291,11 +290,9 @@ module urbsigma_model (
         end
     end
 
-    // Each DAC1 pulse carries q_pulse beyond its ideal charge, half at each edge. S1 sits off VCM
-    // in proportion to the current that OTA1 integrates, and the DAC1 output node meets that
-    // offset at every edge, so the charge grows with the input by q_pulse_slope at full scale.
+    // Each DAC1 pulse carries q_pulse beyond its ideal charge, half at each edge.
     task automatic apply_switch();
-        if (b != b_next) q1 = q1 + (q_pulse + q_pulse_slope * lookup(STATIC, iin) / i_dac1) / 2.0;
+        if (b != b_next) q1 = q1 + q_pulse / 2.0;
         b = b_next;
         b_pending = 1'b0;
         settle_nodes();

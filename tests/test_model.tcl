@@ -34,16 +34,9 @@ test model_comparator_missing {
 } 1
 
 # DAC CHARGE
-# 1.0 fC at a mean of 0.25 and 4.0 fC at 0.75 make a line of 6 fC over the full scale from
-# -0.5 fC at zero; the falling case swaps the two levels.
 test model_dacq_pulse {
-    set charge [model_library eval [list read_dacq $cases/model_dacq.txt]]
-    model_rounded [list [expr {[dict get $charge q_pulse] * 1e15}] [expr {[dict get $charge q_pulse_slope] * 1e15}]]
-} {-0.5 6.0}
-test model_dacq_falling {
-    set charge [model_library eval [list read_dacq $cases/model_dacq_falling.txt]]
-    model_rounded [list [expr {[dict get $charge q_pulse] * 1e15}] [expr {[dict get $charge q_pulse_slope] * 1e15}]]
-} {5.5 -6.0}
+    model_rounded [expr {[dict get [model_library eval [list read_dacq $cases/model_dacq.txt]] q_pulse] * 1e15}]
+} 2.5
 test model_dacq_bit_errors {catch {model_library eval [list read_dacq $cases/model_dacq_bit_errors.txt]}} 1
 test model_dacq_missing_figure {catch {model_library eval [list read_dacq $cases/model_dacq_missing.txt]}} 1
 

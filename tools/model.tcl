@@ -479,11 +479,12 @@ proc read_reset {path} {
     return $table
 }
 
-# Charge that each DAC1 pulse carries beyond its ideal charge, from the dacq deck: a line through
-# the isolated pulses of 0001 (a mean of 0.25) and the isolated gaps of 0111 (0.75), whose
-# difference follows the current that OTA1 integrates while S1 is off VCM.
+# Charge that each DAC1 pulse carries beyond its ideal charge, from the isolated pulses (0101) of
+# the dacq deck, which drives the real first integrator. The deck also shows the charge growing
+# with the pattern's mean (0001 against 0111), but a model that took that slope read 2 to 12 dB
+# under the whole loop on transistors, so the model takes the charge at midscale.
 proc read_dacq {path} {
-    set names {bit_errors dq_0001_fc dq_0111_fc}
+    set names {bit_errors dq_0101_fc}
     set figures [dict create]
     foreach text [read_lines $path] {
         if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $text -> name value] && $name in $names} {
@@ -498,10 +499,7 @@ proc read_dacq {path} {
     if {[dict get $figures bit_errors] != 0} {
         error "$path: the comparator missed [dict get $figures bit_errors] bits of the pattern"
     }
-    set quarter [expr {[dict get $figures dq_0001_fc] * 1e-15}]
-    set three [expr {[dict get $figures dq_0111_fc] * 1e-15}]
-    set slope [expr {($three - $quarter) / 0.5}]
-    return [dict create q_pulse [expr {$quarter - 0.25 * $slope}] q_pulse_slope $slope]
+    return [dict create q_pulse [expr {[dict get $figures dq_0101_fc] * 1e-15}]]
 }
 
 proc read_noise {directory} {
@@ -545,7 +543,7 @@ proc write_parameters {path parameters capacitance seed} {
         "# source capacitance $capacitance at IIN"]
     lappend lines "vcm [dict get $model_settings vcm]"
     foreach key {c1 a1 gs1 v1_min v1_max r2 c2 a2 gs2 v2_min v2_max i_dac1 i_dac2 i_s2_base
-                 q_pulse q_pulse_slope tr bs_delay clkd_delay offset hysteresis noise_low noise_high
+                 q_pulse tr bs_delay clkd_delay offset hysteresis noise_low noise_high
                  noise_ota1 noise_ota2} {
         lappend lines [format "%s %.10g" $key [dict get $parameters $key]]
     }
@@ -646,7 +644,7 @@ proc model_main {} {
     compile_model $directory
 
     set lines {}
-    foreach key {c1 a1 r2 c2 a2 i_dac1 i_dac2 tr offset q_pulse q_pulse_slope noise_low noise_high noise_ota1} {
+    foreach key {c1 a1 r2 c2 a2 i_dac1 i_dac2 tr offset q_pulse noise_low noise_high noise_ota1} {
         lappend lines [figure_line model_$key [dict get $parameters $key]]
     }
     foreach range {0 1} {
