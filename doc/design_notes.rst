@@ -1279,10 +1279,9 @@ the six points and reads 4.6 dB low at ss_cold and 2.4 dB low at ff_hot in the
 transistors' -77.2 dBc. So the model takes the 0101 charge into the real
 integrator, and the deck's slope is printed but not modelled: how a charge that
 follows the input turns into harmonics in the loop is not understood yet, and
-the remaining HD3 at ff_hot is open (W11). The model rows were scaled by hand
-from the block decks of d8ec555 with the Verilator model (tools/model.tcl's
-record, reset timing and parameter files, the charge changed in the parameter
-file only).
+the remaining HD3 at ff_hot is open (W11). The model columns are runs of the
+model that ``signoff sim model`` built on d8ec555 at each corner, on its own
+record parameter files with only the charge lines changed (5 / 50 uA).
 
 Tolerance of the transient benches
 ----------------------------------
