@@ -66,6 +66,8 @@ looptone: $(BUILT)
 		--out $(LOOPTONE)/transistors > $(LOOPTONE)/transistors.txt 2>&1
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(LOOPTONE)/model \
 		> $(LOOPTONE)/model.txt 2>&1
+	$(MAKE) plots-tools
+	gnuplot -e "input='$(LOOPTONE)/transistors/spec/looptone/ff_hot_range_0.0/looptone_spectrum.txt'; output='doc/looptone_ff_hot.png'; heading='Whole loop on transistors'; range_name='ff_hot, 5 uA range, 1 pF at IIN, 4096 clocks, Hann'; run='make looptone: signoff sim looptone --corner ff_hot --at range=0, $(RUN_DATE)'" doc/plots/spectrum.gp
 	grep -h '^looptone ' $(LOOPTONE)/transistors.txt
 	grep -h '^model ' $(LOOPTONE)/model.txt | grep -o '^model [a-z_]*\|record_[a-z0-9_]* *= *[-0-9.e+]*'
 

@@ -1261,27 +1261,29 @@ A model that took the line through 0001 and 0111 as its charge per pulse (d8ec55
 read under the transistors. The whole loop on transistors of d8ec555 (``signoff
 sim looptone --corner tt,ss_cold,ff_hot --at range=0,1``, the record of ``make
 looptone``) against the model on the same record with its noise off, SNDR, HD2
-and HD3:
+and HD3, with the line and with the 0101 charge alone (5 / 50 uA):
 
-=========  ==========================  ==========================  ==================  ==================
-Corner     Transistors, 5 uA           Transistors, 50 uA          Model, line         Model, midscale
-=========  ==========================  ==========================  ==================  ==================
-tt         78.9 dB, -93.3, -84.2 dBc   78.5 dB, -82.4, -84.6 dBc   72.2 / 73.2 dB      80.7 / 80.2 dB
-ss_cold    80.3 dB, -85.5, -88.3 dBc   84.5 dB, -92.2, -88.7 dBc   70.8 / 72.7 dB      82.3 / 79.9 dB
-ff_hot     74.9 dB, -83.2, -77.2 dBc   78.2 dB, -87.9, -80.8 dBc   72.7 / 75.1 dB      77.1 / 75.8 dB
-=========  ==========================  ==========================  ==================  ==================
+=========  ==========================  ==========================  ==============  ==============
+Corner     Transistors, 5 uA           Transistors, 50 uA          Model, line     Model, 0101
+=========  ==========================  ==========================  ==============  ==============
+tt         78.9 dB, -93.3, -84.2 dBc   78.5 dB, -82.4, -84.6 dBc   72.2 / 73.2 dB  83.1 / 76.4 dB
+ss_cold    80.3 dB, -85.5, -88.3 dBc   84.5 dB, -92.2, -88.7 dBc   70.8 / 72.7 dB  84.2 / 82.3 dB
+ff_hot     74.9 dB, -83.2, -77.2 dBc   78.2 dB, -87.9, -80.8 dBc   72.7 / 75.1 dB  77.2 / 76.3 dB
+=========  ==========================  ==========================  ==============  ==============
 
 The line read 2 to 12 dB low, mostly as HD2 (-71.5 to -77.1 dBc), which the
-transistors do not show with OTA1 at k=8.4, while with the charge at midscale
-and no slope (the 0101 pattern) the model comes within 2.2 dB of SNDR at four of
-the six points and reads 4.6 dB low at ss_cold and 2.4 dB low at ff_hot in the
-50 uA range. Its HD3 at ff_hot in the 5 uA range is -92.5 against the
-transistors' -77.2 dBc. So the model takes the 0101 charge into the real
+transistors do not show with OTA1 at k=8.4. With the 0101 charge alone the model
+reads 2.3 to 4.2 dB high in the 5 uA range and 1.9 to 2.2 dB low in the 50 uA
+range, so it is not within the 2 dB aim either, and its HD3 at ff_hot in the 5 uA
+range is -84.1 against the transistors' -77.2 dBc. A 4096-clock record holds few
+in-band bins, and the model's figure moved by up to 6 dB between charges 0.05 fC
+apart at tt (the 0101 figure against the line's value at midscale), so part of
+the spread is the record itself. The model takes the 0101 charge into the real
 integrator, and the deck's slope is printed but not modelled: how a charge that
 follows the input turns into harmonics in the loop is not understood yet, and
-the remaining HD3 at ff_hot is open (W11). The model columns are runs of the
-model that ``signoff sim model`` built on d8ec555 at each corner, on its own
-record parameter files with only the charge lines changed (5 / 50 uA).
+the HD3 at ff_hot is open (W11). The model columns are runs of the model that
+``signoff sim model`` built on d8ec555 at each corner, on its own record
+parameter files with only the charge changed.
 
 Tolerance of the transient benches
 ----------------------------------

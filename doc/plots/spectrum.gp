@@ -6,6 +6,7 @@ if (!exists("input") || !exists("output") || !exists("run")) {
     exit status 1
 }
 if (!exists("range_name")) range_name = ""
+if (!exists("heading")) heading = "Model output spectrum"
 if (!exists("band")) band = 7812.5
 if (!exists("floor_dbfs")) floor_dbfs = -180
 
@@ -32,7 +33,7 @@ if (STATS_max < 1e5) {
 # PLOT
 set terminal pngcairo size 640,400 font "Sans,10"
 set output output
-set title (range_name eq "" ? "Model output spectrum" : "Model output spectrum, ".range_name) noenhanced
+set title (range_name eq "" ? heading : heading.", ".range_name) noenhanced
 set label 1 run at screen 0.01, screen 0.03 font "Sans,8" noenhanced
 set bmargin 5
 set logscale x

@@ -244,7 +244,7 @@ gnuplot (Debian's gnuplot-nox) the datasheet plots.
 | `make overload` | 2 FS for 20 us, then 0.37 FS (5 uA range, tt) |
 | `make edges`, `make noise`, `make loops`, `make mirrors`, `make dacq`, `make tone`, `make wakeup` | one bench at tt, ss_cold and ff_hot |
 | `make crossings` | the shortest bench of each block, the swing and every case of the dc rows at six crossings of process, supply, temperature and passives (crossings/crossings.toml, outside CI; the swing takes 5 to 7 minutes and the dc cases 4 to 9 minutes on 8 cores at each crossing, the other benches under a minute each) |
-| `make looptone` | the whole loop on transistors fed the specification's tone (200 settling and 4096 recorded clocks, noise-free, reltol 1e-4, Hann window, bin 4 at 1953.125 Hz), both ranges at tt, ss_cold and ff_hot, then the model at the same corners, whose record_* figures are the same record with its noise off (outside CI, and not yet run in full: a 60 us dc run at reltol 1e-4 took 101 to 170 s, so a 2.16 ms record takes one to two hours a run) |
+| `make looptone` | the whole loop on transistors fed the specification's tone (200 settling and 4096 recorded clocks, noise-free, reltol 1e-4, Hann window, bin 4 at 1953.125 Hz), both ranges at tt, ss_cold and ff_hot, then the model at the same corners, whose record_* figures are the same record with its noise off, and the ff_hot spectrum in doc/looptone_ff_hot.png (outside CI; the six records took about two hours side by side on 8 cores with other runs on the machine) |
 | `make transfer` | the dc bench at typical from 0.05 to 0.95 FS, both ranges |
 | `make layout` | draws the unit array in Magic into build/layout (about 0.5 s) |
 | `make centroid` | the layout, then the common-centroid check of its placement |
