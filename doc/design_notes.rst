@@ -1276,7 +1276,7 @@ transistors do not show with OTA1 at k=8.4. With the 0101 charge alone the model
 reads 2.3 to 4.2 dB high in the 5 uA range and 1.9 to 2.2 dB low in the 50 uA
 range, so it is not within the 2 dB aim either, and its HD3 at ff_hot in the 5 uA
 range is -84.1 against the transistors' -77.2 dBc. A 4096-clock record holds few
-in-band bins, and the model's figure moved by up to 6 dB between charges 0.05 fC
+in-band bins, and the model's figure moved by up to 3.8 dB between charges 0.05 fC
 apart at tt (the 0101 figure against the line's value at midscale), so part of
 the spread is the record itself. The model takes the 0101 charge into the real
 integrator, and the deck's slope is printed but not modelled: how a charge that
