@@ -147,10 +147,26 @@ with KLU a level's 64-clock figure can move by a bit of the window (design notes
 The model, its agreement with the transistors, the decimator and its flow are
 described in the design notes, and doc/datasheet.rst holds the datasheet with its
 plots. Three faults are planted in the modulator's configuration: the range
-switch on the wrong gate line (caught by range_ratio_mismatch), the C1 plates drawn
-with one side a tenth of its length (caught by sndr_low) and a decimator integrator one
-bit short (caught by decimator_bench). The layout fault sits in the unit array's
-own configuration.
+switch on the wrong gate line (caught by range_ratio_nominal), the C1 plates drawn
+with one side a tenth of its length (caught by c1_capacitance) and a decimator
+integrator one bit short (caught by decimator_bench). The layout fault sits in the
+unit array's own configuration.
+
+The whole loop on transistors, fed the specification's tone noise-free (`make
+looptone` on d8ec555: 200 settling and 4096 recorded clocks, reltol 1e-4, Hann,
+1 pF at IIN), against the model on the same record with its noise off:
+
+| Corner | Transistors, 5 uA: SNDR, HD2, HD3 | Transistors, 50 uA | Model, 5 / 50 uA |
+|---|---|---|---|
+| tt | 78.9 dB, -93.3, -84.2 dBc | 78.5 dB, -82.4, -84.6 dBc | 83.1 / 76.4 dB |
+| ss_cold | 80.3 dB, -85.5, -88.3 dBc | 84.5 dB, -92.2, -88.7 dBc | 84.2 / 82.3 dB |
+| ff_hot | 74.9 dB, -83.2, -77.2 dBc | 78.2 dB, -87.9, -80.8 dBc | 77.2 / 76.3 dB |
+
+HD3 at ff_hot (-77.2 and -80.8 dBc) misses the -80 dBc aim, and the model is
+2.3 to 4.2 dB high in the 5 uA range and about 2 dB low in the 50 uA range, so
+the record's aim of 2 dB is not met yet (design notes, DAC1 transition charge
+into the real integrator). The model columns come from the block decks of the
+same commit, with DAC1's charge per 0101 pulse into the real first integrator.
 
 Open items stand in `signoff/pending`, which CI prints:
 
