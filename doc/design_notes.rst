@@ -1330,9 +1330,8 @@ These runs were on the ``dacq`` deck that held S1 with a source. The deck that
 drives the real integrator ran once at tt at reltol 1e-6 against its own 1e-5 (on
 d8ec555): the 0101 charge that the model takes moved from 0.671 to 0.689 fC, the
 0001 and 0111 charges by 0.02 fC and the slope from 3.640 to 3.642 fC. The
-model's record moved by up to 3.8 dB between charges 0.05 fC apart (above), so a
-0.02 fC move is within about a tenth of the 2 dB aim only on the long SNDR runs,
-not on the 4096-clock record.
+model was not run with the tighter charge; its 4096-clock record moved by up to
+3.8 dB between charges 0.05 fC apart (above).
 
 Dump node off VCM (not landed)
 ------------------------------
