@@ -46,24 +46,24 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| DC error at 0.37 FS, typical | 1 %FS | 0.0903 %FS (tt, 5 uA) | signoff run, `dc` |
-| DC error at 0.37 FS, every corner | 2 %FS | 0.735 %FS (ss_cold, 50 uA) | signoff run, `dc` |
-| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 0.148 %FS (ff_hot, 0.75 FS, 5 uA) | signoff run, `dc` |
-| DC error at 0.95 FS, every corner (project) | 2 %FS | 0.256 %FS (ss_cold, 50 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, typical | 1 %FS | 0.0293 %FS (tt, 50 uA) | signoff run, `dc` |
+| DC error at 0.37 FS, every corner | 2 %FS | 0.157 %FS (ss_cold, 5 uA) | signoff run, `dc` |
+| DC error at 0.25 and 0.75 FS, every corner (project) | 2 %FS | 1.27 %FS (tt, 0.25 FS, 5 uA; 0.144 at most elsewhere) | signoff run, `dc` |
+| DC error at 0.95 FS, every corner (project) | 2 %FS | 0.331 %FS (tt, 50 uA) | signoff run, `dc` |
 | DC error at 0.02 and 0.05 FS, three release phases, every corner (project) | 2 %FS | missed, 4.94 %FS (ss_cold, 0.05 FS, 50 uA); at 0.05 FS 0.46 (tt), 0.37 (ff_hot); pending | signoff run, `dc` |
-| Step from 0.9 to 0.05 FS, error after 32 clocks (project) | 2 %FS | 1.35 %FS (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
-| Step from 0.05 to 0.9 FS, error after 32 clocks (project) | 2 %FS | 0.334 %FS (ff_hot, 50 uA) | signoff run, `step` |
+| Step from 0.9 to 0.05 FS, error after 32 clocks (project) | 2 %FS | 1.73 %FS (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
+| Step from 0.05 to 0.9 FS, error after 32 clocks (project) | 2 %FS | 1.46 %FS (ff_hot, 5 uA) | signoff run, `step` |
 | V1 from the release, 0.02 and 0.05 FS, lowest (project) | 0.60 V min | 0.943 V (ss_cold) | signoff run, `dc` |
 | V2 from the release, 0.02 and 0.05 FS, highest (project) | 2.49 V max | missed, 3.03 V (ss_cold), 2.69 (ff_hot); pending | signoff run, `dc` |
-| V1 highest and V2 lowest from the release, 0.95 FS (project) | 2.20 V max, 0.49 V min | 1.62 V, 0.896 V (ff_hot) | signoff run, `dc` |
+| V1 highest and V2 lowest from the release, 0.95 FS (project) | 2.20 V max, 0.49 V min | 1.61 V, 0.919 V (ff_hot) | signoff run, `dc` |
 | V1 lowest and V2 highest after the step down (project) | 0.60 V min, 2.49 V max | 0.909 V, 2.00 V (ss_cold, 5 uA); at one phase of the pattern, pending step-room-phase | signoff run, `step` |
-| V1 highest and V2 lowest after the step up (project) | 2.20 V max, 0.49 V min | 1.79 V (ff_hot, 50 uA); V2 missed, 0.472 V (ff_hot, 50 uA), pending | signoff run, `step` |
+| V1 highest and V2 lowest after the step up (project) | 2.20 V max, 0.49 V min | 1.96 V (ff_hot, 5 uA); V2 missed, 0.079 V (ff_hot, 5 uA), pending | signoff run, `step` |
 | Start-up at zero input from the wrong state | 2 %FS | 0.0322 %FS (ff_hot, 5 uA) | signoff run, `dc` at level 0 |
-| VDDA current, typical | 0.3 mA | 0.223 mA (tt, 5 uA) | signoff run, `dc` |
+| VDDA current, typical | 0.3 mA | 0.274 mA (tt) | signoff run, `dc` |
 | Wake-up time (project) | 10 us | 4.64 us (ss_cold) | signoff run, `wakeup` |
-| OTA1 DC gain | 60 dB | 61.7 dB (ff_hot) | signoff run, `ota1` |
-| First integrator phase margin | 55 deg | 62.5 deg (ff_hot) | signoff run, `ota1` |
-| Second integrator phase margin | 55 deg | 63.9 deg (ff_hot) | signoff run, `ota2` |
+| OTA1 DC gain, S2 held at VCM | 60 dB | 63.6 dB (ff_hot) | signoff run, `ota1` |
+| First integrator phase margin | 55 deg | 60.2 deg (ff_hot) | signoff run, `ota1` |
+| Second integrator phase margin | 55 deg | 58.9 deg (ff_hot) | signoff run, `ota2` |
 | Input Wilson phase margin, 5 uA range, 0.1 to 10 pF source | 55 deg | 64.9 deg (ff_hot) | signoff run, `loops` |
 | Input Wilson phase margin, 50 uA range | 55 deg | 80.5 deg (ss_cold) | signoff run, `loops` |
 | DAC Wilson phase margin | 55 deg | 57.8 deg (ss_cold) | signoff run, `loops` |
@@ -73,10 +73,10 @@ tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 | Range ratio error, 3 sigma of 30 samples at each corner, untrimmed | +-2 % | 1.52 % (ss_cold); 30 samples at each corner | signoff run, `mirrors` |
 | Range mirror HD2, 2 kHz at -6 dBFS, both ranges, 0.1 and 10 pF (project) | -80 dBc | -85.3 dBc (ff_hot) | signoff run, `tone` |
 | Gain drift, -40 to 125 C (stretch) | 0.3 % | 0.0219 % (ff_hot) | signoff run, `mirrors` |
-| SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 74.0 dB (ff_hot); 74.7 (tt), 75.2 (ss_cold) | signoff run, `model` |
-| SNDR, model, 50 uA range | 72 dB | 75.3 dB (ff_hot); 76.1 (tt), 76.3 (ss_cold) | signoff run, `model` |
-| SNDR, model (stretch) | 80 dB | missed, 74.0 dB (ff_hot) | signoff run, `model` |
-| Model against transistors, weighted mean at 0.05 to 0.9 FS, both ranges | 1 %FS | 0.473 %FS (tt, 0.05 FS, 50 uA) | signoff run, `agreement` |
+| SNDR, model, 5 uA range, worse of 0.1 and 10 pF | 72 dB | 73.3 dB (ff_hot); 74.4 (tt), 75.0 (ss_cold) | signoff run, `model` |
+| SNDR, model, 50 uA range | 72 dB | 73.1 dB (ff_hot); 75.9 (tt), 76.3 (ss_cold) | signoff run, `model` |
+| SNDR, model (stretch) | 80 dB | missed, 73.1 dB (ff_hot) | signoff run, `model` |
+| Model against transistors, weighted mean at 0.05 to 0.9 FS, both ranges | 1 %FS | 0.379 %FS (tt) | signoff run, `agreement` |
 | Decimator testbench failures, unknown bits after reset | 0, 0 | 0, 0 | signoff run, `decimator` |
 | Range ratio error with no mismatch, worst of 0.25, 0.37 and 1.0 FS (project) | +-0.5 % | 0.037 % (ff_hot) | signoff run, `mirrors` |
 | C1, from the first integrator's transimpedance at 1 kHz (project) | 10 to 16.5 pF | 11.06 pF (ff_hot), 12.51 (tt), 14.04 (ss_cold) | signoff run, `ota1` |
@@ -209,34 +209,37 @@ run from its deck to its last file, with the machine full):
 
 | Bench | Runs | Sum of run times | Longest run |
 |---|---|---|---|
-| `dc` | 66 (22 a corner) | 6073 s | 115 s |
-| `model` | 3 | 1896 s | 645 s |
-| `agreement` | 1 (12 dc runs, 7 block decks, 12 model runs, one after another) | 1725 s | 1725 s |
-| `step` | 6 | 1462 s | 263 s |
-| `mirrors` | 93 | 504 s | 9 s |
-| `flow` | 1 | 302 s | 302 s |
-| `wakeup`, `loops`, `tone`, `ota1`, `ota2`, `decimator` | 16 | 368 s | 58 s (`decimator`) |
-| planted faults: `decimator` (short integrator), `mirrors` (wrong range switch), `ota1` (short C1) | 7 | 89 s | 59 s |
+| `dc` | 66 (22 a corner) | 6934 s | 132 s |
+| `model` | 3 | 2783 s | 966 s |
+| `agreement` | 1 (12 dc runs at reltol 1e-4, 7 block decks, 12 model runs, one after another) | 2681 s | 2681 s |
+| `step` | 6 (reltol 1e-4) | 2340 s | 418 s |
+| `mirrors` | 93 | 542 s | 9 s |
+| `flow` | 1 | 300 s | 300 s |
+| `wakeup`, `loops`, `tone`, `ota1`, `ota2`, `decimator` | 16 | 372 s | 47 s |
+| planted faults: `decimator` (short integrator), `mirrors` (wrong range switch), `ota1` (short C1) | 7 | 99 s | 69 s |
 
-The rows take 12 330 CPU-seconds. signoff starts the `agreement` command 144 s
-into the rows, and its transistor runs and block decks go one after another on
-one core for 1725 s (each dc run about 100 s with the machine full, against 75 s
-alone), so it is the longest pole, and its time-outs are doubled in the
-configuration (`patience = 2`). The model's tone runs take about a second each in
-Verilator, so the `model` command is its seven block decks (the `dacq` deck about
-five minutes of them). The two circuit faults fail rows on benches of a few
-seconds: the short C1 reads on c1_capacitance from the `ota1` bench and the wrong
-range switch on range_ratio_nominal from the nominal `mirrors` run. `make crossings`
-takes the swing 5 to 7 minutes and the dc cases 4 to 9 minutes a crossing, and
-`make datasheet` took 7 min 51 s (both before the dc deck took KLU).
+The rows take about 16 000 CPU-seconds. signoff starts the `agreement` command
+266 s into the rows, and its transistor runs and block decks go one after another
+on one core for 2681 s, so it is the longest pole, and its time-outs are doubled in
+the configuration (`patience = 2`). Its dc runs take reltol 1e-4, which a run at
+ten times tighter tolerance showed the agreement figure needs, and its `dacq` deck,
+like the model's, drives the real first integrator (up to 966 s with the machine
+full). The model's tone runs take about a second each in Verilator, so the `model`
+command is its seven block decks. The two circuit faults fail rows on benches of a
+few seconds: the short C1 reads on c1_capacitance from the `ota1` bench and the
+wrong range switch on range_ratio_nominal from the nominal `mirrors` run. `make
+crossings` takes the swing 5 to 7 minutes and the dc cases 4 to 9 minutes a
+crossing, and `make datasheet` took 7 min 51 s (both before the dc deck took KLU).
 
-The whole CI run (`.ci/run` with CI=true on a clean clone of commit ca97b2b with
-an empty HOME, alone on the machine: the Tcl tests, the centroid check, then
-`signoff run` on both configurations) took 33 min 39 s of wall time, against an
-aim of 30 minutes, and ended SIGNOFF OPEN on signoff/urbsigma.toml (dc_error_low,
-room_v2_high and step_room_v2_low open, all pending, and the three faults caught)
-and SIGNOFF PASS on signoff/unit_array.toml. The modulator's rows took 1936 s and
-its planted faults 60 s. The next clean-clone run, of b53c75a (the whole-loop
+The whole CI run (`.ci/run` with CI=true on a clean clone of commit 93ccb77 with
+an empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
+configurations) took 50 min 42 s of wall time, with one other ngspice run on the
+machine for its first 17 minutes, against an aim of 30 minutes (ci-time, pending),
+and ended SIGNOFF OPEN on signoff/urbsigma.toml (dc_error_low, room_v2_high and
+step_room_v2_low open, all pending, and the three faults caught) and SIGNOFF PASS
+on signoff/unit_array.toml. The modulator's rows took 2953 s and its planted
+faults 70 s. Before it, the clean-clone run of ca97b2b took 33 min 39 s alone on
+the machine, and that of b53c75a (the whole-loop
 record target added, no row changed), took 38 min 13 s alone on the machine with
 the same verdicts; its `agreement` command ran 1952 s and its dc runs 6763 s in
 all, so the same work varies by about a tenth from run to run. The run of b2605ba
