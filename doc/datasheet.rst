@@ -131,7 +131,7 @@ Performance
 -----------
 
 Every row below was judged in the CI run of 2026-12-27 (``signoff run
-signoff/urbsigma.toml`` on a clean clone of commit ca97b2b) at tt, ss_cold and
+signoff/urbsigma.toml`` on a clean clone of commit 93ccb77) at tt, ss_cold and
 ff_hot, and the worst value is given. "Transistors" means the whole modulator or
 the named block with the drawn unit array extracted (capacitance only) and the
 other blocks as schematics. Rows marked "project" are the project's own, beside
@@ -147,23 +147,23 @@ the specification's.
      - Source
    * - DC error at 0.37 FS, typical, both ranges
      - 1 %FS
-     - 0.090 %FS
-     - tt, 5 uA
+     - 0.029 %FS
+     - tt, 50 uA
      - transistors
    * - DC error at 0.37 FS, every corner, both ranges
      - 2 %FS
-     - 0.735 %FS
-     - ss_cold, 50 uA
+     - 0.157 %FS
+     - ss_cold, 5 uA
      - transistors
    * - DC error at 0.25 and 0.75 FS (project)
      - 2 %FS
-     - 0.148 %FS
-     - ff_hot, 0.75 FS, 5 uA
+     - 1.27 %FS
+     - tt, 0.25 FS, 5 uA
      - transistors
    * - DC error at 0.95 FS (project)
      - 2 %FS
-     - 0.256 %FS
-     - ss_cold, 50 uA
+     - 0.331 %FS
+     - tt, 50 uA
      - transistors
    * - DC error at 0.02 and 0.05 FS, three release phases (project)
      - 2 %FS
@@ -172,7 +172,7 @@ the specification's.
      - transistors
    * - Step from 0.9 to 0.05 FS and back, error 32 clocks after the step (project)
      - 2 %FS
-     - 1.35 %FS, at one phase of the loop's pattern
+     - 1.73 %FS, at one phase of the loop's pattern
      - ss_cold, step down, 5 uA
      - transistors
    * - V1 and V2 within their swings less 50 mV from the release, 0.02 to 0.95 FS (project)
@@ -182,8 +182,8 @@ the specification's.
      - transistors
    * - V1 and V2 within their swings less 50 mV after the steps (project)
      - 0.60 to 2.20 V, 0.49 to 2.49 V
-     - V2 0.472 V after the step up, missed
-     - ff_hot, 50 uA
+     - V2 0.079 V after the step up, missed
+     - ff_hot, 5 uA
      - transistors
    * - Start-up at zero input from the wrong state
      - 2 %FS
@@ -192,7 +192,7 @@ the specification's.
      - transistors
    * - VDDA current, typical
      - 0.3 mA
-     - 0.223 mA
+     - 0.274 mA
      - tt
      - transistors
    * - Wake-up time (project)
@@ -202,17 +202,17 @@ the specification's.
      - transistors
    * - OTA1 DC gain under its real loads
      - 60 dB
-     - 61.7 dB
+     - 63.6 dB
      - ff_hot
      - transistors
    * - First integrator phase margin
      - 55 deg
-     - 62.5 deg
+     - 60.2 deg
      - ff_hot
      - transistors
    * - Second integrator phase margin
      - 55 deg
-     - 63.9 deg
+     - 58.9 deg
      - ff_hot
      - transistors
    * - Input Wilson phase margin, 5 uA range, 0.1 to 10 pF
@@ -267,28 +267,28 @@ the specification's.
      - transistors
    * - SNDR, 5 uA range, 2 kHz at -6 dBFS, 0.1 and 10 pF
      - 72 dB
-     - 74.0 dB
+     - 73.3 dB
      - ff_hot
      - model
    * - SNDR, 50 uA range
      - 72 dB
-     - 75.3 dB
+     - 73.1 dB
      - ff_hot
      - model
    * - SNDR, 5 uA range (stretch)
      - 80 dB
-     - 74.0 dB, missed
+     - 73.3 dB, missed
      - ff_hot
      - model
    * - SNDR, 50 uA range (stretch)
      - 80 dB
-     - 75.3 dB, missed
+     - 73.1 dB, missed
      - ff_hot
      - model
    * - Model against transistors, 6 levels x 2 ranges
      - 1 %FS
-     - 0.473 %FS
-     - tt, 0.05 FS, 50 uA
+     - 0.379 %FS
+     - tt
      - model and transistors
    * - Gain drift, -40 to 125 C (stretch)
      - 0.3 %
@@ -326,9 +326,9 @@ SNDR of the model at each corner (worse of 0.1 and 10 pF at IIN, the same CI run
 ==========  ===========  ===========
 Corner      5 uA range   50 uA range
 ==========  ===========  ===========
-tt          74.7 dB      76.1 dB
-ss_cold     75.2 dB      76.3 dB
-ff_hot      74.0 dB      75.3 dB
+tt          74.4 dB      75.9 dB
+ss_cold     75.0 dB      76.3 dB
+ff_hot      73.3 dB      73.1 dB
 ==========  ===========  ===========
 
 The in-band noise of the mirror and the DAC at S1 is 151 to 153 pA at midscale in
