@@ -347,11 +347,11 @@ Hann window, 1 pF at IIN), beside the model on the same record with its noise of
 Corner      Transistors, 5 uA range     Transistors, 50 uA range    Model, 5 / 50 uA
 ==========  ==========================  ==========================  ================
 tt          78.9 dB, HD2 -93, HD3 -84   78.5 dB, HD2 -82, HD3 -85   83.1 / 76.4 dB
-ss_cold     80.3 dB, HD2 -86, HD3 -88   84.5 dB, HD2 -92, HD3 -89   84.2 / 82.3 dB
-ff_hot      74.9 dB, HD2 -83, HD3 -77   78.2 dB, HD2 -88, HD3 -81   77.2 / 76.3 dB
+ss_cold     80.3 dB, HD2 -86, HD3 -88   84.5 dB, HD2 -92, HD3 -89   87.0 / 82.1 dB
+ff_hot      74.9 dB, HD2 -83, HD3 -77   78.2 dB, HD2 -88, HD3 -81   77.3 / 76.9 dB
 ==========  ==========================  ==========================  ================
 
-The third harmonic at ff_hot misses the -80 dBc aim, and the model is within 4.2
+The third harmonic at ff_hot misses the -80 dBc aim, and the model is within 6.7
 dB of the transistors, not yet within 2 dB. The spectrum at ff_hot in the 5 uA
 range:
 

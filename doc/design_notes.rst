@@ -1267,23 +1267,23 @@ and HD3, with the line and with the 0101 charge alone (5 / 50 uA):
 Corner     Transistors, 5 uA           Transistors, 50 uA          Model, line     Model, 0101
 =========  ==========================  ==========================  ==============  ==============
 tt         78.9 dB, -93.3, -84.2 dBc   78.5 dB, -82.4, -84.6 dBc   72.2 / 73.2 dB  83.1 / 76.4 dB
-ss_cold    80.3 dB, -85.5, -88.3 dBc   84.5 dB, -92.2, -88.7 dBc   70.8 / 72.7 dB  84.2 / 82.3 dB
-ff_hot     74.9 dB, -83.2, -77.2 dBc   78.2 dB, -87.9, -80.8 dBc   72.7 / 75.1 dB  77.2 / 76.3 dB
+ss_cold    80.3 dB, -85.5, -88.3 dBc   84.5 dB, -92.2, -88.7 dBc   70.8 / 72.7 dB  87.0 / 82.1 dB
+ff_hot     74.9 dB, -83.2, -77.2 dBc   78.2 dB, -87.9, -80.8 dBc   72.7 / 75.1 dB  77.3 / 76.9 dB
 =========  ==========================  ==========================  ==============  ==============
 
 The line read 2 to 12 dB low, mostly as HD2 (-71.5 to -77.1 dBc), which the
 transistors do not show with OTA1 at k=8.4. With the 0101 charge alone the model
-reads 2.3 to 4.2 dB high in the 5 uA range and 1.9 to 2.2 dB low in the 50 uA
+reads 2.4 to 6.7 dB high in the 5 uA range and 1.3 to 2.4 dB low in the 50 uA
 range, so it is not within the 2 dB aim either, and its HD3 at ff_hot in the 5 uA
-range is -84.1 against the transistors' -77.2 dBc. A 4096-clock record holds few
+range is -84.0 against the transistors' -77.2 dBc. A 4096-clock record holds few
 in-band bins, and the model's figure moved by up to 3.8 dB between charges 0.05 fC
 apart at tt (the 0101 figure against the line's value at midscale), so part of
 the spread is the record itself. The model takes the 0101 charge into the real
 integrator, and the deck's slope is printed but not modelled: how a charge that
 follows the input turns into harmonics in the loop is not understood yet, and
-the HD3 at ff_hot is open (W11). The model columns are runs of the model that
-``signoff sim model`` built on d8ec555 at each corner, on its own record
-parameter files with only the charge changed.
+the HD3 at ff_hot is open (W11). The line column comes from ``signoff sim model``
+on d8ec555 and the 0101 column from the model runs of the CI run of 93ccb77, the
+same circuit.
 
 Tolerance of the transient benches
 ----------------------------------

@@ -232,7 +232,7 @@ blocks as schematics.
      - serious
      - HD2 and HD3 of the whole loop at or under -80 dBc noise-free at every corner; the transistor record beside the model's, within 2 dB of SNDR and 3 dB of each harmonic
      - ``make looptone`` (transistor record at every corner and both ranges, and the model on the same record with its noise off); ``dacq`` with the real first integrator
-     - Open: DAC1's charge per pulse into the real first integrator is measured (``dacq`` now drives it) and the model takes its value at midscale; the whole loop on transistors of d8ec555 reads 78.9 / 78.5 dB at tt, 80.3 / 84.5 at ss_cold and 74.9 / 78.2 at ff_hot (5 / 50 uA), HD2 at or under -82.4 dBc but HD3 -77.2 dBc at ff_hot in the 5 uA range, and the model on the same record is within 2.2 dB of SNDR at four of the six points (4.6 dB low at ss_cold, 50 uA). The charge also grows with the input (3.4 to 4.6 fC over the full scale), which a model that took it read 2 to 12 dB low; the dump fixes that remove it are not landed (design notes, DAC1 transition charge into the real integrator; Dump node off VCM)
+     - Open: DAC1's charge per pulse into the real first integrator is measured (``dacq`` now drives it) and the model takes its value at midscale; the whole loop on transistors of d8ec555 reads 78.9 / 78.5 dB at tt, 80.3 / 84.5 at ss_cold and 74.9 / 78.2 at ff_hot (5 / 50 uA), HD2 at or under -82.4 dBc but HD3 -77.2 dBc at ff_hot in the 5 uA range, and the model on the same record (CI run of 93ccb77) reads 2.4 to 6.7 dB high in the 5 uA range and 1.3 to 2.4 dB low in the 50 uA range. The charge also grows with the input (3.4 to 4.6 fC over the full scale), which a model that took it read 2 to 12 dB low; the dump fixes that remove it are not landed (design notes, DAC1 transition charge into the real integrator; Dump node off VCM)
    * - W16
      - OTA1's gain has little margin at ff_hot: read with S2 held at VCM through the pin side of the VCM source, 60.86 dB at ff_hot, 63.03 at tt and 64.74 at ss_cold on d3cd15c (the bench's 10 Hz figure, with S2 free, read 61.66, 63.39 and 64.95 dB)
      - moderate

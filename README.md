@@ -159,14 +159,15 @@ looptone` on d8ec555: 200 settling and 4096 recorded clocks, reltol 1e-4, Hann,
 | Corner | Transistors, 5 uA: SNDR, HD2, HD3 | Transistors, 50 uA | Model, 5 / 50 uA |
 |---|---|---|---|
 | tt | 78.9 dB, -93.3, -84.2 dBc | 78.5 dB, -82.4, -84.6 dBc | 83.1 / 76.4 dB |
-| ss_cold | 80.3 dB, -85.5, -88.3 dBc | 84.5 dB, -92.2, -88.7 dBc | 84.2 / 82.3 dB |
-| ff_hot | 74.9 dB, -83.2, -77.2 dBc | 78.2 dB, -87.9, -80.8 dBc | 77.2 / 76.3 dB |
+| ss_cold | 80.3 dB, -85.5, -88.3 dBc | 84.5 dB, -92.2, -88.7 dBc | 87.0 / 82.1 dB |
+| ff_hot | 74.9 dB, -83.2, -77.2 dBc | 78.2 dB, -87.9, -80.8 dBc | 77.3 / 76.9 dB |
 
 HD3 at ff_hot (-77.2 and -80.8 dBc) misses the -80 dBc aim, and the model is
-2.3 to 4.2 dB high in the 5 uA range and about 2 dB low in the 50 uA range, so
+2.4 to 6.7 dB high in the 5 uA range and 1.3 to 2.4 dB low in the 50 uA range, so
 the record's aim of 2 dB is not met yet (design notes, DAC1 transition charge
 into the real integrator). The model columns come from the block decks of the
-same commit, with DAC1's charge per 0101 pulse into the real first integrator.
+same circuit (the CI run of 93ccb77), with DAC1's charge per 0101 pulse into the
+real first integrator.
 
 Open items stand in `signoff/pending`, which CI prints:
 
