@@ -1375,3 +1375,17 @@ the switch-side node the slope read 2.77 and 3.22 fC at tt and ff_hot (``signoff
 sim dacq`` on a copy of 49016e7), no better, so the output node's capacitance is
 not the whole story: the switch node's own charge and S1's step at each edge stay.
 The model reads about 70 to 71.6 dB with these charges.
+
+Failures met in the record and the charge deck:
+
+- The first full records (ff_hot, 50 uA) ran for two hours and then failed in
+  tools/looptone.tcl: the deck echoed the tone as 1953.12 Hz, six digits, which
+  misses bin 4 of 4096 by 1e-5 of a bin against the 1e-6 that tools/sndr.tcl
+  requires. The deck now writes the tone's bin and the script works out the tone
+  from it; the finished runs were read again from their BS traces.
+- The first copy of the ``dacq`` deck with the real integrator put the ammeter
+  in series with S1 but left the DAC on S1 itself, so every charge read zero.
+  The DAC now drives the ammeter's far side.
+- The first model run of the new deck failed, because the ``model`` command reads
+  bench/dacq.spice from the working tree while it runs and the deck was edited
+  meanwhile. Long runs now start from a copy of the tree at a commit.
