@@ -1204,7 +1204,11 @@ first integrator phase margin 64.5, 68.0 and 60.2 degrees, OTA2 phase margin
 62.3, 65.1 and 58.9 degrees at tt, ss_cold and ff_hot. At the crossings the gain
 reads 63.13 to 68.60 dB except 62.68 dB at ss, 125 C, 3.0 V with low res and cap,
 where R2 is 1.31 MOhm (59.87 dB there before the change). The supply current at
-tt rose from 0.223 to 0.274 mA (``dc``, 0.37 FS), against the 0.3 mA limit.
+tt rose from 0.223 to 0.274 mA (``dc``, 0.37 FS), against the 0.3 mA limit. A
+dc run at ff_hot with the new OTA1 (0.37 FS, 50 uA range, ``--at wave=1`` on
+950837d), plotted, shows the loop regulating from the release at 12 us: V1 and V2
+stay within about 1.1 to 1.5 V and S1 and S2 at VCM through 60 us. The plot was
+read and not kept.
 
 DAC1 transition charge into the real integrator
 -----------------------------------------------
