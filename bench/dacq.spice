@@ -77,7 +77,8 @@ cwire_bb bb 0 30f
 * SOLVER
 * Gear integration, because trapezoidal rings on the switch capacitances and every clock
 * breakpoint then adds a random 0.1 fC to the window charge. The sub-fC remainder of the 30 fC
-* gate-coupling packets needs reltol=1e-5 (1e-4 reads 0.12 fC high, 1e-6 about 0.03 fC low).
+* gate-coupling packets needs reltol=1e-5 (1e-4 reads 0.12 fC high, 1e-6 about 0.03 fC low, with S1
+* held by a source; into the real integrator 1e-6 read the 0101 charge 0.02 fC high at tt).
 .option reltol=1e-5 method=gear
 
 .tran 1n {first+6*segment*period} 0 5n

@@ -38,6 +38,7 @@ test model_dacq_pulse {
     model_rounded [expr {[dict get [model_library eval [list read_dacq $cases/model_dacq.txt]] q_pulse] * 1e15}]
 } 2.5
 test model_dacq_bit_errors {catch {model_library eval [list read_dacq $cases/model_dacq_bit_errors.txt]}} 1
+test model_dacq_unfinished {catch {model_library eval [list read_dacq $cases/model_dacq_unfinished.txt]}} 1
 test model_dacq_missing_figure {catch {model_library eval [list read_dacq $cases/model_dacq_missing.txt]}} 1
 
 # RECORD SETTINGS

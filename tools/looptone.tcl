@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] sndr.tcl]
 
 # WHOLE-LOOP TONE RECORD
 # Reads what bench/looptone.spice leaves in its run folder: looptone.txt (first clock, period,
-# settling clocks, recorded clocks, tone, VDDD) and looptone_bs.txt (time and BS, as ngspice's
+# settling clocks, recorded clocks, tone bin, VDDD) and looptone_bs.txt (time and BS, as ngspice's
 # wrdata writes them). The tone is worked out from its bin, since ngspice prints six digits and a
 # tone must sit on its bin to 1e-6. BS is read 1 ns after each falling CLK edge of the record, as the dc
 # bench reads it, and the bits go through sndr.tcl with the Hann window.

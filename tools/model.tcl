@@ -482,9 +482,10 @@ proc read_reset {path} {
 # Charge that each DAC1 pulse carries beyond its ideal charge, from the isolated pulses (0101) of
 # the dacq deck, which drives the real first integrator. The deck also shows the charge growing
 # with the pattern's mean (0001 against 0111), but a model that took that slope read 2 to 12 dB
-# under the whole loop on transistors, so the model takes the charge at midscale.
+# under the whole loop on transistors, so the model takes the charge at midscale. The 0011 figure
+# comes from the last segment and is read as a check that the deck ran whole.
 proc read_dacq {path} {
-    set names {bit_errors dq_0101_fc}
+    set names {bit_errors dq_0101_fc dq_0011_fc}
     set figures [dict create]
     foreach text [read_lines $path] {
         if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $text -> name value] && $name in $names} {
