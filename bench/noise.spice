@@ -12,6 +12,8 @@ vs1 s1 0 {vcm}
 vs2 s2 0 {vcm}
 
 * NORTON SOURCES AT MIDSCALE
+* IREF is a noiseless 5 uA source. The DAC copies IREF one to one, so the noise of a user's IREF
+* sink reaches the output beside the figure that this bench gives, and is not in it.
 isig 0 iin 2.5u ac 1
 rin iin 0 100meg
 cin iin 0 1p

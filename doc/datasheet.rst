@@ -24,16 +24,23 @@ VSS      ground                         common ground
 IIN      input      analog              sensed current, sunk by the IP: 0 to 5 uA or
                                         0 to 50 uA. The pin sits at 2.69 V (ff_hot) to
                                         2.85 V (ss_cold), clamped to VDDA by a p-diode.
-                                        Source capacitance 0.1 to 10 pF.
+                                        Source capacitance 0.1 to 10 pF. The input
+                                        current alone charges it to the pin voltage,
+                                        in the source capacitance times the pin
+                                        voltage over IIN, and BS reads low until it
+                                        has (Start-up).
 IREF     input      analog              5 uA drawn out of the pin by a sink. The pin
                                         sits at 0.45 V (ss_cold), 1.06 V (tt) and
-                                        1.77 V (ff_hot).
+                                        1.77 V (ff_hot). The pin current is the full
+                                        scale (Operating conditions).
 VCM      input      analog              summing-node bias, 1.30 V, decoupled on chip
                                         (10 pF); takes the dumped DAC current
 CLK      input      VDDA logic          2 MHz; the rising edge samples the loop
 RSTN     input      VDDA logic          low forces b = 0, shorts C1 and C2 and starts
-                                        the bias chain; hold low through power-up and
-                                        for 8 us after VDDA and IREF are valid;
+                                        the bias chain; hold low through power-up,
+                                        for 8 us after VDDA and IREF are valid, and
+                                        until the input current has charged the IIN
+                                        source capacitance to the pin voltage;
                                         asynchronous, released inside the IP at the
                                         next rising CLK edge
 RANGE    input      VDDA logic, static  low 5 uA, high 50 uA full scale
@@ -55,11 +62,20 @@ VDDA                                   3.0 to 3.6 V
 VDDD                                   1.6 to 1.95 V
 Temperature                            -40 to 125 C
 CLK                                    2 MHz, VDDA swing
-IREF                                   5 uA from a sink that stays in saturation at
-                                       the pin voltages above (a W=4 L=8 nfet of the
-                                       kit does at ss_cold)
+IREF                                   5 uA from a sink that holds its current at
+                                       the pin voltages above, with in-band noise
+                                       well under the IP's own (see below)
 IIN source                             100 MOhm or more, 0.1 to 10 pF
 =====================================  ==============================================
+
+The full scale is the IREF pin current, so the error of the user's sink at the pin
+voltage against the reference current that it copies is a gain error of the
+reading, beside the IP's own. A kit nfet sink of W=4 L=8 with a fixed gate moves by
+less than 0.5 % between 0.47 and 0.55 V at ss_cold (``dc`` with ``sink=1``), but one
+whose gate comes from a matched diode-connected device does not hold its diode's
+current within 0.5 % at the ss_cold pin voltage, where it sits at its knee. The DAC
+copies IREF one to one, so IREF's own in-band noise reaches the output as the DAC's
+does (Performance, below the SNDR table).
 
 The pin voltages above come from the dc bench (IIN) and the wake-up bench (IREF)
 at the three corners, recorded in the README. Corners of the sign-off: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high
@@ -84,6 +100,16 @@ mirror reaches its operating point slowly. At 0.05 FS in the 50 uA range the
 0.37 %FS at worst at tt and ff_hot). With RSTN released at 40 us, 36 us after the
 supply ramp, the same level read within 0.4 %FS at tt. This is an open item.
 
+The input stage holds IIN near 2.7 V behind a regulated common gate, which
+conducts only once the pin is there, and only the input current charges the
+source capacitance to that voltage. This takes the source capacitance times the
+pin voltage over IIN, by that arithmetic about 110 us for 10 pF at 0.05 FS in the
+5 uA range, and BS reads low until it is done. RSTN is therefore to be held low
+until then as well as 8 us after VDDA and IREF are valid. The start-up figures in
+this section, the dc rows and the transfer were run with 1 pF at IIN. With 10 pF
+at IIN and RSTN released 8 us after the supplies, 0.05 FS fails its 2 %FS at tt in
+both ranges, not only at ss_cold in the 50 uA range (open item).
+
 The figure below shows the bias lines and the DAC1 current during and after a 4 us
 supply ramp at tt. DAC1 is read as the current into the VCM pin, which during the
 ramp also charges the on-chip decoupling (about -3.3 uA), and the spikes near 2.5 us
@@ -97,8 +123,9 @@ Transfer
 Each dc run holds a DC input, releases RSTN, waits 32 clocks and takes the
 64-clock triangular-weighted mean of BS. The error against IIN / (k IREF), with
 both currents measured at the pins, stays at 0.30 %FS or less from 0.05 to
-0.95 FS in both ranges at tt (``make transfer``, run before the loop delay
-moved to its gate capacitor and before the dc deck took KLU, not run again). At 0.02 FS the loop's pattern
+0.95 FS in both ranges at tt with 1 pF at IIN (``make transfer``, run before the
+loop delay moved to its gate capacitor and before the dc deck took KLU, not run
+again). At 0.02 FS the loop's pattern
 repeats over some 100 clocks, longer than the window, and the decimator's 382-bit
 window is needed to read it. At ss_cold 0.05 FS in the 50 uA range still reads
 4.9 %FS low after 32 clocks, while the range mirror wakes (open item).
@@ -333,8 +360,12 @@ ff_hot      73.3 dB      73.1 dB
 
 The in-band noise of the mirror and the DAC at S1 is 151 to 153 pA at midscale in
 the 5 uA range (an estimate from ``.noise``), which alone limits the SNDR near
-75 dB. With the plan's nominal values and no noise (tests/cases/model_nominal.txt,
-run once outside CI) the model gives 83.4 dB with the same tone.
+75 dB. These noise and SNDR figures take IREF from a noiseless source. The DAC
+copies IREF one to one, so IREF's own in-band noise passes to the output and must
+stay well under the IP's own. A single W=4 L=8 kit nfet sink holds the pin's
+compliance, but with its flicker noise the SNDR falls under 72 dB. With the
+plan's nominal values and no noise (tests/cases/model_nominal.txt, run once
+outside CI) the model gives 83.4 dB with the same tone.
 
 Whole loop on transistors
 -------------------------

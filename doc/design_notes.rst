@@ -180,8 +180,12 @@ VDDA and IREF are valid, and every bench that ramps the supply releases RSTN 8 u
 after the end of the ramp.
 
 The pin stays below 0.5 V at ss_cold, so we show the kit sink instead. At ss_cold
-the sink draws 4.24 uA at a pin voltage of 0.47 V, within 0.5 % of its current at
-0.55 V, and the dc bench holds its error with it (``dc`` with ``sink=1``).
+the sink, its gate fixed at 1.252 V, draws 4.24 uA at a pin voltage of 0.47 V,
+within 0.5 % of its current at 0.55 V, and the dc bench holds its error with it
+(``dc`` with ``sink=1``). A sink whose gate comes from a matched diode, as a user
+builds it, does not hold its diode's current within 0.5 % at the ss_cold pin
+voltage (a review run outside the benches); its error is a gain error of the
+reading, since the full scale is the pin current.
 
 Crossings
 ---------
@@ -916,6 +920,29 @@ Low inputs after power-up
    and the slow creep returned. A start-up path that also senses G, or a loop
    capacitor that the unit current does not have to slew, is left for the input
    stage work.
+
+Light-input start with 10 pF at IIN
+   The dc bench drives IIN with 1 pF. A review run outside the benches, with
+   10 pF at IIN discharged at power-up and RSTN released 8 us after the supplies,
+   read 0.05 FS low by more than the 2 %FS row at tt in both ranges, and in the
+   5 uA range BS stayed almost all 0 through the window. Cause: the regulated
+   common gate conducts only once IIN reaches its 2.7 V, and only the input
+   current charges the source capacitance there, in C_source V_IIN / IIN. The
+   same run with 1 pF, or with 10 pF and a later release, read within the row.
+   Fix for now: the pin table and the datasheet ask RSTN to be held low until the
+   pin has charged; a start path that precharges IIN is left for the input stage
+   work (pending dc_error_low).
+
+Reading after an overload
+   The overload run holds 2 FS from the supply ramp through the release with CLK
+   held low, and reads its window 36 clocks after the overload ends, so it shows
+   the return of a loop overloaded from its start. A review run outside the
+   benches overloaded the loop while it ran: the integrators sat at their rails,
+   V2 swung widely for many clocks afterwards, and the mean read 36 clocks after
+   the overload missed the 2 %FS of the dc rows, longer with 10 pF at IIN. The
+   loop did not stick. Fix for now: the README and the review table say where the
+   overload window is read and that readings after an overload are to be
+   discarded for longer; no bench measures how long.
 
 Rows and results
    The dc bench takes the release phase as ``lead``, the time from the RSTN edge

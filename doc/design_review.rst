@@ -81,8 +81,8 @@ blocks as schematics.
      - Over-range input drives IIN to junction breakdown
      - moderate
      - p-diode clamp from H to VDDA, a 100 um^2 pfet drain junction
-     - ``make overload``: 2 FS for 20 us, then 0.37 FS, 5 uA range
-     - First cut, clamp on H: tt VDDA + 0.76 V, err_pct 0.20 %; ss_cold VDDA + 0.90 V, err_pct 0.68 %, over the 0.8 V aim and open. The clamp now sits on the IIN pin ahead of the input stage: tt VDDA + 0.73 V, err_pct 0.013 %; ss_cold VDDA + 0.89 V, err_pct 0.34 %, still over the aim and open.
+     - ``make overload``: 2 FS from the supply ramp until 18 us after the RSTN release, CLK started as it ends, then 0.37 FS, 5 uA range, 1 pF at IIN; the 64-clock window is read 36 clocks after the overload ends
+     - First cut, clamp on H: tt VDDA + 0.76 V, err_pct 0.20 %; ss_cold VDDA + 0.90 V, err_pct 0.68 %, over the 0.8 V aim and open. The clamp now sits on the IIN pin ahead of the input stage: tt VDDA + 0.73 V, err_pct 0.013 %; ss_cold VDDA + 0.89 V, err_pct 0.34 %, still over the aim and open. These errors are the return of a loop overloaded from its start; after an overload that arrives while the loop runs, the mean read 36 clocks later fails the dc rows' 2 %FS, so readings after an overload are to be discarded for longer (README).
    * - S1
      - DAC1 switching errors are missing from the model, so the SNDR rows could pass a circuit below 72 dB
      - moderate
@@ -106,7 +106,7 @@ blocks as schematics.
      - moderate
      - Cascodes of W=160 L=1 lift the pin to 0.45 V at ss_cold; the dc bench can draw IREF through a kit nfet sink (``sink=1``)
      - ``wakeup`` bench (iref_v); ``dc`` at ss_cold with ``sink=1``
-     - Pin 0.45, 1.06 and 1.77 V at ss_cold, tt and ff_hot, below the 0.5 V aim at ss_cold. With the kit sink at ss_cold the pin sits at 0.47 V, the sink is within 0.5 % of its saturated current, and the dc error at 0.37 FS is 0.041 and 0.032 %FS.
+     - Pin 0.45, 1.06 and 1.77 V at ss_cold, tt and ff_hot, below the 0.5 V aim at ss_cold. With the kit sink on a fixed gate at ss_cold the pin sits at 0.47 V, the sink moves by less than 0.5 % between 0.47 and 0.55 V, and the dc error at 0.37 FS is 0.041 and 0.032 %FS. A sink mirrored from a matched diode does not hold its diode's current within 0.5 % there, a gain error against the user's reference (README, IREF pin).
    * - W3
      - Range ratio at ff_hot carries 0.54 % of leakage from the off range switches and off units
      - serious
@@ -251,3 +251,9 @@ blocks as schematics.
      - DAC1 steered into VCM while RSTN is low, or a dump path that needs no bias
      - ``wakeup`` and the start-up row with the new node
      - Open with W13: both holders steered DAC1 into VCM while RSTN was low; the first kept the wake-up (2.97 to 3.35 us at tt) and start-up unchanged
+   * - W22
+     - With 10 pF at IIN and the 8 us hold, 0.05 FS reads low at tt in both ranges: only IIN charges the pin to 2.7 V
+     - serious
+     - State the longer RSTN hold
+     - review run outside the benches
+     - Open (dc_error_low)

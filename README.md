@@ -26,11 +26,11 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
 | VDDD | supply | 1.6 to 1.95 V | level-shifter output supply |
 | VSS | ground | | common ground |
-| IIN | input | analog | sensed current sunk by the IP, 0 to 5 uA (RANGE low) or 0 to 50 uA (RANGE high); held at about 2.7 V (2.69 V ff_hot to 2.85 V ss_cold) by a regulated common gate, so the source needs that much compliance; clamped to VDDA by a p-diode; source capacitance 0.1 to 10 pF |
-| IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias; sits at 0.45 V (ss_cold), 1.06 V (tt) and 1.77 V (ff_hot), where a kit nfet sink of W=4 L=8 holds its current within 0.5 % |
+| IIN | input | analog | sensed current sunk by the IP, 0 to 5 uA (RANGE low) or 0 to 50 uA (RANGE high); held at about 2.7 V (2.69 V ff_hot to 2.85 V ss_cold) by a regulated common gate, so the source needs that much compliance; clamped to VDDA by a p-diode; source capacitance 0.1 to 10 pF. The stage conducts only once the pin has reached that voltage, and the input current alone charges the source capacitance to it, which takes the source capacitance times the pin voltage over IIN (by that arithmetic about 110 us for 10 pF at 0.05 FS in the 5 uA range); BS reads low until it has |
+| IREF | input | analog | 5 uA drawn out of the pin; sets the DAC and every bias; sits at 0.45 V (ss_cold), 1.06 V (tt) and 1.77 V (ff_hot). The full scale is the pin current, so the error of the user's sink at the pin voltage against the reference current that it copies is a gain error of the reading: a kit nfet sink of W=4 L=8 with a fixed gate moves by less than 0.5 % between 0.47 and 0.55 V at ss_cold, but one mirrored from a matched diode does not hold its diode's current within 0.5 % at the ss_cold pin voltage. IREF's own in-band noise passes through the DAC to BS (noise row under Results) |
 | VCM | input | analog | summing-node bias, 1.30 V; decoupled on chip (10 pF), takes the dumped DAC current |
 | CLK | input | VDDA logic | 2 MHz; the rising edge samples V2 |
-| RSTN | input | VDDA logic | low forces b = 0, shorts C1 and C2 and enables the DAC wake-up kick; hold low through power-up and for 8 us after VDDA and IREF are valid (wake-up 4.6 us at worst); asynchronous, and b stays 0 after the release until tr after the first rising CLK edge, so the first DAC pulse carries the first decision taken after the release |
+| RSTN | input | VDDA logic | low forces b = 0, shorts C1 and C2 and enables the DAC wake-up kick; hold low through power-up, for 8 us after VDDA and IREF are valid (wake-up 4.6 us at worst), and until the input current has charged the IIN source capacitance to the pin voltage (IIN row); asynchronous, and b stays 0 after the release until tr after the first rising CLK edge, so the first DAC pulse carries the first decision taken after the release |
 | RANGE | input | VDDA logic, static | low 5 uA, high 50 uA full scale |
 | BS | output | VDDD logic | 1 while the DAC feeds S1; changes tr after a rising CLK edge (35.4 to 44.5 ns at the corners and the crossings); sample it on the falling edge |
 | CLKD | output | VDDD logic | CLK through a level shifter of its own, loaded as BS, the decimator's clock; BS follows its rising edge by 34.8 to 45.7 ns at the corners (`edges`) |
@@ -40,7 +40,10 @@ the same kind referred to IREF. The bitstream mean is IIN / (k IREF), with k = 1
 Every figure below comes from the whole modulator or the named block as transistors.
 The matched units of the range mirror and the DAC are the drawn `unit_array`,
 extracted (capacitance only) and simulated in place of its schematic; the other
-blocks are schematics with estimated junction areas and wire loads. "signoff run"
+blocks are schematics with estimated junction areas and wire loads. The dc and
+step rows, the transfer table and the start-up figures were run with 1 pF at IIN;
+with 10 pF and RSTN released 8 us after the supplies, 0.05 FS fails at tt in both
+ranges (IIN pin row). "signoff run"
 is `signoff run signoff/urbsigma.toml` from the CI run recorded under Run times, at
 tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 
@@ -89,14 +92,14 @@ Other recorded runs, outside the rows:
 
 | Figure | Result | Run |
 |---|---|---|
-| In-band output current noise at midscale, 5 uA range (estimate from .noise) | 151.3 pA (tt), 151.3 (ss_cold), 152.8 (ff_hot); mirror 126.3 / 129.8 / 123.3, DAC 83.3 / 77.7 / 90.3, input stage 2.3 / 2.1 / 2.6 | `make noise` |
+| In-band output current noise at midscale, 5 uA range (estimate from .noise), with IREF from a noiseless source as in every SNDR figure | 151.3 pA (tt), 151.3 (ss_cold), 152.8 (ff_hot); mirror 126.3 / 129.8 / 123.3, DAC 83.3 / 77.7 / 90.3, input stage 2.3 / 2.1 / 2.6. The DAC copies IREF one to one, so IREF's own in-band noise reaches the output beside these and must stay well under them; a single W=4 L=8 kit nfet sink holds the pin's compliance, but with its flicker noise the SNDR falls under 72 dB | `make noise` |
 | DAC1 charge per pulse into the first integrator beyond its ideal value, at pattern means of 0.25 and 0.75 (0001, 0111), and its slope over the full scale | -0.29 / 1.53 fC, 3.64 fC (tt); -1.13 / 0.55, 3.35 (ss_cold); 0.42 / 2.73, 4.63 (ff_hot); S1 spans 15.3, 12.5 and 18.7 mV | `dacq` deck of `signoff sim model` on d8ec555 |
 | Wake-up time, VDDA and IREF valid to DAC1 within 0.1 % and every bias settled | 3.0 us (tt), 4.6 (ss_cold), 3.4 (ff_hot) | signoff run, `wakeup` |
 | Integrator swing, where S1 or S2 leaves its centre by 1 mV: V1 low to high, V2 low to high | 0.40 to 2.69 V, 0.34 to 2.97 V (tt); 0.32 to 2.61, 0.27 to 2.73 (ss_cold); 0.53 to 2.42, 0.44 to 3.18 (ff_hot) | `make swing` |
 | Centring sink against DAC2 | 0.116 uA (tt), 0.118 (ss_cold), 0.115 (ff_hot) against 0.231 uA (tt) | signoff run, `ota1`; `model` deck |
 | Loop delay tr, CLK to b, with the release flop | 38.8 ns (tt), 44.5 (ss_cold), 35.4 (ff_hot); 35.7 to 44.4 at the six crossings | `make edges`; `make crossings` |
 | Input-dependent DAC edge spread, V2 - VCM from 1 to 300 mV | 15 ps (tt) | `make edges` |
-| Overload, 2 FS for 20 us: IIN peak above VDDA, error after settling | 0.73 V, 0.013 %FS (tt); 0.89 V, 0.34 %FS (ss_cold) | `make overload`, and the same bench at ss_cold |
+| Overload, 1 pF at IIN: 2 FS from the supply ramp until 18 us after the RSTN release, with CLK started only as it ends, then 0.37 FS; IIN peak above VDDA, and the error of the 64-clock mean read 36 clocks after the overload ends | 0.73 V, 0.013 %FS (tt); 0.89 V, 0.34 %FS (ss_cold). This is the return of a loop overloaded from its start. After an overload that arrives while the loop runs, the mean read 36 clocks later fails the 2 %FS of the dc rows, so readings after an overload are to be discarded for longer; no bench of the project measures how long | `make overload`, and the same bench at ss_cold |
 | S1 window at ss_cold, full scale | 1.07 to 1.60 V | `make mirrors` |
 
 `make waves` plots the loop nodes at ss_cold in the 50 uA range
@@ -174,7 +177,9 @@ Open items stand in `signoff/pending`, which CI prints:
 - The IIN peak in overload misses its 0.8 V aim at ss_cold.
 - At 0.05 FS and below the range mirror is still waking 32 clocks after the
   release at ss_cold (and at ff, -40 C, 3.6 V with high res and cap), so the
-  low-input rows and V2's room there miss (dc_error_low, room_v2_high).
+  low-input rows and V2's room there miss (dc_error_low, room_v2_high). With
+  10 pF at IIN and the 8 us hold, 0.05 FS also fails at tt in both ranges, while
+  the input current charges the pin (dc_error_low).
 - The step bench steps the input at one phase of the loop's pattern. There V2
   stays inside its bound after the step down, while at another phase the same step
   took V2 to 2.75 V at ff_hot (step-room-phase).
@@ -261,7 +266,7 @@ gnuplot (Debian's gnuplot-nox) the datasheet plots.
 |---|---|
 | `make sim` | the whole modulator at typical with a DC input of 0.37 FS, both ranges; prints the bitstream mean and its error |
 | `make test` | the Tcl tests, the centroid check, then `signoff run` on signoff/urbsigma.toml and signoff/unit_array.toml |
-| `make overload` | 2 FS for 20 us, then 0.37 FS (5 uA range, tt) |
+| `make overload` | 2 FS from the supply ramp until 18 us after the RSTN release, CLK held low until it ends, then 0.37 FS (5 uA range, tt, 1 pF at IIN) |
 | `make edges`, `make noise`, `make loops`, `make mirrors`, `make dacq`, `make tone`, `make wakeup` | one bench at tt, ss_cold and ff_hot |
 | `make crossings` | the shortest bench of each block, the swing and every case of the dc rows at six crossings of process, supply, temperature and passives (crossings/crossings.toml, outside CI; the swing takes 5 to 7 minutes and the dc cases 4 to 9 minutes on 8 cores at each crossing, the other benches under a minute each) |
 | `make looptone` | the whole loop on transistors fed the specification's tone (200 settling and 4096 recorded clocks, noise-free, reltol 1e-4, Hann window, bin 4 at 1953.125 Hz), both ranges at tt, ss_cold and ff_hot, then the model at the same corners, whose record_* figures are the same record with its noise off, and the ff_hot spectrum in doc/looptone_ff_hot.png (outside CI; the six records took about two hours side by side on 8 cores with other runs on the machine) |
