@@ -1149,6 +1149,14 @@ Agreement under a full machine
    pole, and the CI run stays over its 30-minute aim (ci-time in
    signoff/pending).
 
+   On a slower machine (a single dc run at tt took 120 s alone against 75 s,
+   and the rows' 66 dc runs 11017 s against 6934 s in the run of 93ccb77) the
+   clean-clone CI run of e1556f7 failed the same way at the doubled
+   time-out: the command's dc runs took 4 to 5.5 minutes each with the machine
+   full and it had not finished after 60 minutes. The configuration now triples
+   the time-outs (``patience = 3``), and the clean-clone run of 62e8a68 took
+   81 min 31 s, the command 4383 s of it.
+
 Room after the step up
    The same run missed step_room_v2_low at ff_hot in the 50 uA range: V2 fell to
    0.472 V after the step from 0.05 to 0.9 FS, under the 0.49 V bound (the swing

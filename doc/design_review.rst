@@ -220,7 +220,7 @@ blocks as schematics.
      - serious
      - Each fault on the shortest bench whose row it fails; decks inside a command one after another; schedule in the README
      - Clean-clone CI wall time
-     - Partly done: the mirrors bench bisects the S1 window (5 s a run against 69 s, over 183 runs), the ``model`` and ``agreement`` commands run their decks and model runs one after another, the model runs in Verilator (1.3 s a tone run against about two minutes in Icarus), the dc deck takes KLU, and the two circuit faults fail rows of their own on short benches (c1_capacitance from ``ota1``, range_ratio_nominal from ``mirrors``; 60 s for all three faults). The CI run of ca97b2b took 33 min 39 s against 64 min 15 s for b2605ba; the ``agreement`` command's serial chain (1725 s) is the longest pole and needs signoff's time-outs doubled, and the 30-minute aim is still missed (pending ci-time). With the agreement's dc runs and the step bench at reltol 1e-4 (the tolerance check) and the dacq deck on the real integrator, the CI run of 93ccb77 took 50 min 42 s, the agreement command 2681 s of it
+     - Partly done: the mirrors bench bisects the S1 window (5 s a run against 69 s, over 183 runs), the ``model`` and ``agreement`` commands run their decks and model runs one after another, the model runs in Verilator (1.3 s a tone run against about two minutes in Icarus), the dc deck takes KLU, and the two circuit faults fail rows of their own on short benches (c1_capacitance from ``ota1``, range_ratio_nominal from ``mirrors``; 60 s for all three faults). The CI run of ca97b2b took 33 min 39 s against 64 min 15 s for b2605ba; the ``agreement`` command's serial chain (1725 s) is the longest pole and needs signoff's time-outs doubled, and the 30-minute aim is still missed (pending ci-time). With the agreement's dc runs and the step bench at reltol 1e-4 (the tolerance check) and the dacq deck on the real integrator, the CI run of 93ccb77 took 50 min 42 s, the agreement command 2681 s of it; on a slower machine that of 62e8a68 took 81 min 31 s, the command 4383 s, with signoff's time-outs tripled
    * - P5
      - The run time had no schedule: the model commands started their decks side by side, and the longest pole was not shown
      - moderate

@@ -215,36 +215,45 @@ run from its deck to its last file, with the machine full):
 
 | Bench | Runs | Sum of run times | Longest run |
 |---|---|---|---|
-| `dc` | 66 (22 a corner) | 6934 s | 132 s |
-| `model` | 3 | 2783 s | 966 s |
-| `agreement` | 1 (12 dc runs at reltol 1e-4, 7 block decks, 12 model runs, one after another) | 2681 s | 2681 s |
-| `step` | 6 (reltol 1e-4) | 2340 s | 418 s |
-| `mirrors` | 93 | 542 s | 9 s |
-| `flow` | 1 | 300 s | 300 s |
-| `wakeup`, `loops`, `tone`, `ota1`, `ota2`, `decimator` | 16 | 372 s | 47 s |
-| planted faults: `decimator` (short integrator), `mirrors` (wrong range switch), `ota1` (short C1) | 7 | 99 s | 69 s |
+| `dc` | 66 (22 a corner) | 11017 s | 203 s |
+| `model` | 3 | 4585 s | 1581 s |
+| `agreement` | 1 (12 dc runs at reltol 1e-4, 7 block decks, 12 model runs, one after another) | 4383 s | 4383 s |
+| `step` | 6 (reltol 1e-4) | 4576 s | 804 s |
+| `mirrors` | 93 | 779 s | 14 s |
+| `flow` | 1 | 496 s | 496 s |
+| `wakeup`, `loops`, `tone`, `ota1`, `ota2`, `decimator` | 16 | 548 s | 92 s |
+| planted faults: `decimator` (short integrator), `mirrors` (wrong range switch), `ota1` (short C1) | 7 | 135 s | 93 s |
 
-The rows take about 16 000 CPU-seconds. signoff starts the `agreement` command
-266 s into the rows, and its transistor runs and block decks go one after another
-on one core for 2681 s, so it is the longest pole, and its time-outs are doubled in
-the configuration (`patience = 2`). Its dc runs take reltol 1e-4, which a run at
-ten times tighter tolerance showed the agreement figure needs, and its `dacq` deck,
-like the model's, drives the real first integrator (up to 966 s with the machine
-full). The model's tone runs take about a second each in Verilator, so the `model`
+The rows take about 26 400 CPU-seconds on this machine, where the dc bench's 66
+runs took 11017 s against 6934 s in the run of 93ccb77 below, and the single dc run
+at tt (0.05 FS, 5 uA range) takes 120 s alone against the 75 s that the dc deck's
+solver note records from an earlier commit. signoff starts the `agreement` command 387 s into the rows,
+and its transistor runs and block decks go one after another on one core for
+4383 s, so it is the longest pole, and its time-outs are tripled in the
+configuration (`patience = 3`). Its dc runs take reltol 1e-4, which a run at ten
+times tighter tolerance showed the agreement figure needs, and its `dacq` deck,
+like the model's, drives the real first integrator (the model command's longest
+corner took 1581 s with the machine full). The model's tone runs take about a second each in Verilator, so the `model`
 command is its seven block decks. The two circuit faults fail rows on benches of a
 few seconds: the short C1 reads on c1_capacitance from the `ota1` bench and the
 wrong range switch on range_ratio_nominal from the nominal `mirrors` run. `make
 crossings` takes the swing 5 to 7 minutes and the dc cases 4 to 9 minutes a
 crossing, and `make datasheet` took 7 min 51 s (both before the dc deck took KLU).
 
-The whole CI run (`.ci/run` with CI=true on a clean clone of commit 93ccb77 with
+The whole CI run (`.ci/run` with CI=true on a clean clone of commit 62e8a68 with
 an empty HOME: the Tcl tests, the centroid check, then `signoff run` on both
-configurations) took 50 min 42 s of wall time, with one other ngspice run on the
-machine for its first 17 minutes, against an aim of 30 minutes (ci-time, pending),
-and ended SIGNOFF OPEN on signoff/urbsigma.toml (dc_error_low, room_v2_high and
-step_room_v2_low open, all pending, and the three faults caught) and SIGNOFF PASS
-on signoff/unit_array.toml. The modulator's rows took 2953 s and its planted
-faults 70 s. Before it, the clean-clone run of ca97b2b took 33 min 39 s alone on
+configurations) took 81 min 31 s of wall time alone on the machine, against an
+aim of 30 minutes (ci-time, pending), and ended SIGNOFF OPEN on
+signoff/urbsigma.toml (dc_error_low, room_v2_high and step_room_v2_low open, all
+pending, and the three faults caught) and SIGNOFF PASS on signoff/unit_array.toml,
+with every row's figure as in the run of 93ccb77. The modulator's rows took 4775 s
+and its planted faults 94 s. On the same machine the clean-clone run of e1556f7,
+with signoff's time-outs doubled, ended SIGNOFF FAIL after 72 minutes: the
+agreement command had not finished within its 60 minutes, so model_agreement gave
+no value. The clean-clone run of 93ccb77, with the same rows, took 50 min 42 s
+with one other ngspice run on the machine for its first 17 minutes (rows 2953 s, of which
+the agreement command 2681 s; faults 70 s). Before it, the clean-clone run of
+ca97b2b took 33 min 39 s alone on
 the machine, and that of b53c75a (the whole-loop
 record target added, no row changed), took 38 min 13 s alone on the machine with
 the same verdicts; its `agreement` command ran 1952 s and its dc runs 6763 s in
