@@ -24,11 +24,9 @@ VSS      ground                         common ground
 IIN      input      analog              sensed current, sunk by the IP: 0 to 5 uA or
                                         0 to 50 uA. The pin sits at 2.69 V (ff_hot) to
                                         2.85 V (ss_cold), clamped to VDDA by a p-diode.
-                                        Source capacitance 0.1 to 10 pF. The input
-                                        current alone charges it to the pin voltage,
-                                        in the source capacitance times the pin
-                                        voltage over IIN, and BS reads low until it
-                                        has (Start-up).
+                                        Source capacitance 0.1 to 10 pF; BS reads low
+                                        until the input current has charged it to the
+                                        pin voltage (Start-up).
 IREF     input      analog              5 uA drawn out of the pin by a sink. The pin
                                         sits at 0.45 V (ss_cold), 1.06 V (tt) and
                                         1.77 V (ff_hot). The pin current is the full
@@ -73,9 +71,8 @@ voltage against the reference current that it copies is a gain error of the
 reading, beside the IP's own. A kit nfet sink of W=4 L=8 with a fixed gate moves by
 less than 0.5 % between 0.47 and 0.55 V at ss_cold (``dc`` with ``sink=1``), but one
 whose gate comes from a matched diode-connected device does not hold its diode's
-current within 0.5 % at the ss_cold pin voltage, where it sits at its knee. The DAC
-copies IREF one to one, so IREF's own in-band noise reaches the output as the DAC's
-does (Performance, below the SNDR table).
+current within 0.5 % at the ss_cold pin voltage, where it sits at its knee. The
+sink's noise is the subject of Performance, below the SNDR table.
 
 The pin voltages above come from the dc bench (IIN) and the wake-up bench (IREF)
 at the three corners, recorded in the README. Corners of the sign-off: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high

@@ -1149,11 +1149,12 @@ Agreement under a full machine
    pole, and the CI run stays over its 30-minute aim (ci-time in
    signoff/pending).
 
-   On a slower machine (a single dc run at tt took 120 s alone against 75 s,
-   and the rows' 66 dc runs 11017 s against 6934 s in the run of 93ccb77) the
-   clean-clone CI run of e1556f7 failed the same way at the doubled
-   time-out: the command's dc runs took 4 to 5.5 minutes each with the machine
-   full and it had not finished after 60 minutes. The configuration now triples
+   On a slower machine the clean-clone CI run of e1556f7 failed the same way at
+   the doubled time-out (its dc run at tt, 0.05 FS, 5 uA range, took 120 s when
+   run again alone, against 75 s; the rows' 66 dc runs took 11017 s in the run
+   of 62e8a68 against 6934 s in that of 93ccb77): the command's dc runs took 4
+   to 5.5 minutes each with the machine full and it had not finished after 60
+   minutes. The configuration now triples
    the time-outs (``patience = 3``), and the clean-clone run of 62e8a68 took
    81 min 31 s, the command 4383 s of it.
 

@@ -41,9 +41,8 @@ Every figure below comes from the whole modulator or the named block as transist
 The matched units of the range mirror and the DAC are the drawn `unit_array`,
 extracted (capacitance only) and simulated in place of its schematic; the other
 blocks are schematics with estimated junction areas and wire loads. The dc and
-step rows, the transfer table and the start-up figures were run with 1 pF at IIN;
-with 10 pF and RSTN released 8 us after the supplies, 0.05 FS fails at tt in both
-ranges (IIN pin row). "signoff run"
+step rows, the transfer table and the start-up figures were run with 1 pF at IIN
+(10 pF: IIN pin row and the open items below). "signoff run"
 is `signoff run signoff/urbsigma.toml` from the CI run recorded under Run times, at
 tt, ss_cold and ff_hot. Worst values over the corners and both ranges are given.
 
@@ -226,8 +225,9 @@ run from its deck to its last file, with the machine full):
 
 The rows take about 26 400 CPU-seconds on this machine, where the dc bench's 66
 runs took 11017 s against 6934 s in the run of 93ccb77 below, and the single dc run
-at tt (0.05 FS, 5 uA range) takes 120 s alone against the 75 s that the dc deck's
-solver note records from an earlier commit. signoff starts the `agreement` command 387 s into the rows,
+at tt (0.05 FS, 5 uA range) took 120 s alone (its deck from the CI run of e1556f7,
+run again by itself with signoff's start-up file) against the 75 s that the dc
+deck's solver note records from an earlier commit. signoff starts the `agreement` command 387 s into the rows,
 and its transistor runs and block decks go one after another on one core for
 4383 s, so it is the longest pole, and its time-outs are tripled in the
 configuration (`patience = 3`). Its dc runs take reltol 1e-4, which a run at ten
