@@ -247,7 +247,10 @@ aim of 30 minutes (ci-time, pending), and ended SIGNOFF OPEN on
 signoff/urbsigma.toml (dc_error_low, room_v2_high and step_room_v2_low open, all
 pending, and the three faults caught) and SIGNOFF PASS on signoff/unit_array.toml,
 with every row's figure as in the run of 93ccb77. The modulator's rows took 4775 s
-and its planted faults 94 s. On the same machine the clean-clone run of e1556f7,
+and its planted faults 94 s. The clean-clone run of a8d67f6 (documents only
+changed), cloned beside the shared plan so that signoff also compared the locked
+limits (lock passed), took 71 min 45 s alone with the same verdicts and figures:
+rows 4202 s, the agreement command 3828 s of them from 366 s, faults 80 s. On the same machine the clean-clone run of e1556f7,
 with signoff's time-outs doubled, ended SIGNOFF FAIL after 72 minutes: the
 agreement command had not finished within its 60 minutes, so model_agreement gave
 no value. The clean-clone run of 93ccb77, with the same rows, took 50 min 42 s
